@@ -6,16 +6,16 @@
 *   .model seqm d_cosim simulation="ivlng" sim_args=["<abs path>/build/seq.vvp"]
 * and the analysis. Sources reach the pins through their real source impedance and edges.
 
-* ---- references: 50 Ohm and 100 nF each ----
+* ---- references: 50 Ohm and 100 nF each, already settled when the run starts ----
 vrefp_s refp_s 0 1.1
 rrefp refp_s VREFP 50
-crefp VREFP 0 100n
+crefp VREFP 0 100n ic=1.1
 vrefn_s refn_s 0 0.1
 rrefn refn_s VREFN 50
-crefn VREFN 0 100n
+crefn VREFN 0 100n ic=0.1
 vvcm_s vcm_s 0 0.6
 rvcm vcm_s VCM 50
-cvcm VCM 0 100n
+cvcm VCM 0 100n ic=0.6
 
 * ---- input: 1 kOhm a side around 0.6 V ----
 vinp_s inp_s 0 {0.6 + u_fs/2}
@@ -29,9 +29,13 @@ rclk clk_s CLK 50
 rpd pd_s PD 50
 
 * ---- the sequencer in co-simulation (Icarus through d_cosim) ----
-* input bridges at half VDDD; bridges and gates get explicit 1 ps delays (XSPICE defaults to 1 ns)
-aseq_in [CLK PD BOK OUT] [clk_d pd_d bok_d out_d] seq_adc
-.model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
+* Input bridges at half VDDD, 0.5 ns late. With 1 ns the CLK event (1 ns to the threshold plus
+* 1 ns) falls on the pulse's own corner, and the step collapses ("timestep too small").
+* The bitstream input d is held low: a bridge on OUT stopped the run at comparator edges, and
+* the sequencer reads d only in its overload detector, which is not built yet.
+aseq_in [CLK PD BOK dlow] [clk_d pd_d bok_d out_d] seq_adc
+vdlow dlow 0 0
+.model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.5n fall_delay=0.5n
 aseq [clk_d pd_d bok_d out_d] [bias_en_d int_rst_d chop_en_d clk_en_d ready_d] seqm
 aseq_out [bias_en_d int_rst_d chop_en_d clk_en_d ready_d] [bias_en_a int_rst_a chop_en_a clk_en_a ready_a] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n input_load=1f

@@ -20,14 +20,19 @@ vpd_s pd_s 0 pwl(0 0 60u 0 60.002u {vddd} 104.51u {vddd} 104.512u 0
 + 140u 0 140.002u {vddd} 157.26u {vddd} 157.262u 0
 + 185u 0 185.002u {vddd} 185.010u {vddd} 185.012u 0
 + 210u 0 210.002u {vddd} 211.0u {vddd} 211.002u 0)
+.include circuits/int1.spice
+.include circuits/int2.spice
+.include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-.options method=gear reltol=1e-3
+* damped trapezoidal steps with trtol 7 and 1 TOhm from every node, as in the dc bench (tools/dc.py)
+.options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save v(PD) v(READY) v(BIAS_EN) v(CLK) i(vdda_s) i(vddd_s) @n.xdut.xbias.xm_ib1.nsg13_lv_pmos[ids]
-tran 2n 240u
+tran 20n 240u 0 50n uic
 let ib_ua = -1e6 * @n.xdut.xbias.xm_ib1.nsg13_lv_pmos[ids]
 let idda_ua = -1e6 * i(vdda_s)
 let iddd_ua = -1e6 * i(vddd_s)

@@ -34,8 +34,16 @@ import sinc2  # noqa: E402
 INPUTS = (-0.4, 0.1, 0.5)
 TCLK = 1.0 / 512e3
 T_FIRST_EDGE = 1e-6     # first CLK rise in benches/macro_tb.inc
+T_RAMP = 1e-6           # supplies ramp from 0 with PD high: a defined start, no DC operating point
 T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
+
+
+# Damped trapezoidal steps (xmu 0.4) with trtol 7 (xtrtol: XSPICE would force 1), checked against
+# tran 2n, gear, reltol 1e-4 on the whole loop (README). rshunt puts 1 TOhm from every node to
+# ground: without it the step collapses at comparator and clock edges ("timestep too small"); its
+# 1 pA/V is far below the junction leakage of the switches and moves x1 by under 1 uV a clock.
+OPTIONS = "method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 
 
 def tag(u):
@@ -102,16 +110,17 @@ def deck(u, header, netlist, clocks):
 .include {ROOT}/circuits/dsm_core.spice
 .param u_fs={u}
 .model seqm d_cosim simulation="ivlng" sim_args=["{ROOT}/build/seq.vvp"]
-vdda_s vdda 0 {{vdd}}
-vddd_s vddd 0 {{vddd}}
-vpd_s pd_s 0 pwl(0 {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
+vdda_s vdda 0 pwl(0 0 {T_RAMP} {{vdd}})
+vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
+vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
 .include {ROOT}/benches/macro_tb.inc
-.options method=gear reltol=1e-3
+.options {OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save v(CLK) v(OUT) v(INT_RST)
-tran 2n {tstop:.6e}
+tran 20n {tstop:.6e} 0 50n uic
 wrdata wave.txt v(CLK) v(OUT) v(INT_RST)
 quit
 .endc
@@ -154,7 +163,8 @@ def run(inputs, clocks, minutes):
             code = "time-out"
         log.close()
         text = (folder / "run.log").read_text(errors="replace")
-        if code != 0 or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text:
+        if (code != 0 or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text
+                or "aborted" in text or "too small" in text):
             failed.append(f"u={u}: ngspice ended with {code}; see {folder / 'run.log'}")
             continue
         try:

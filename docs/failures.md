@@ -3,3 +3,69 @@
 One short note for each design failure met while building the macro: what failed, its cause, and
 the fix. Newest last.
 
+
+## ota1 bias rested at zero current
+
+In the whole circuit the first integrator did not integrate: its virtual-ground nodes followed
+the outputs and x1 jumped at every phase. ota1 was off. Its PMOS bias diode vbp was fed through
+an NMOS cascode gated from vcn, and vcn was fed from a PMOS mirror gated from vbp, so the two
+lines held each other in the zero-current state after power-down. The cascode was removed: the
+vbp mirror now hangs on IB alone (its L of 2 um keeps the channel-length error small).
+
+## Integrator outputs ran to a rail during reset
+
+During the integrator reset the clocks are stopped, the CMFB's CMC is pinned to VBC and Ci was
+shorted, so the output common mode was set by the open-loop balance of source and sink currents:
+x2's common mode sat near 0.94 V and needed several clocks of CM refresh after the release. sc1
+and sc2 now hold both OTA outputs and both virtual grounds at VCM during reset (and with them
+every Cs plate), so the CMFB's Cc charges to its working value and the loop starts settled. The
+OTAs' power-down pull-downs on the outputs were removed with it, since they would have drawn
+current from VCM through those switches.
+
+## Whole-circuit transients stopped with "timestep too small"
+
+The whole macro stopped within the first 5 to 35 clocks with "timestep too small" at a CLK edge
+or a comparator edge, under trapezoidal and gear integration alike, with and without the
+sequencer's co-simulation. Three things were changed: the 100 nF reference capacitors of the
+bench start charged (they were charging from 0 V with a 5 us time constant through the first
+clocks), the sequencer's input bridges have a 1 ns delay instead of 1 ps, and the whole-circuit
+benches run with 1 TOhm from every node to ground (rshunt), which was the change that let the
+failing case through. The integration is damped trapezoidal (xmu 0.4) with trtol 7.
+
+## ota1 output common mode off by 14 mV
+
+VBC copied the IB diode's gate while the sinks carry the source current less half the tail, so
+the CMC that balances the OTA differed from VBC and the output CM missed VCM by 14 mV at tt.
+VBC now comes from a 1/7-width half-circuit replica (tail, input device, source, both cascodes,
+and a sink diode-connected through its cascode). At ss_cold the replica's NMOS cascode still runs
+close to triode and the error is -12 mV (int1_loop), so the row stays open.
+
+## ota1 sources and sinks without headroom
+
+With the folding sources raised to 9 IB (1.29 times the 7 IB tail), the PMOS sources sat only
+21 mV over vdsat at tt: the vcp mirror was raised to 1 IB. At ff_hot the NMOS sinks were 4 mV
+over vdsat because the regulating booster's Vgs shrinks when hot: the booster went from 2u/1u to
+1u/2u.
+
+## ota2 common mode off by 15 to 20 mV
+
+ota2's VBC replica carried one source finger while each core sink carries three fingers less half
+the tail, so mirror errors did not cancel. It is now a half-width half-circuit replica (source,
+half tail, input devices on INP and INN so the tail sees the core's Vds, the core's cascodes, and
+a diode-connected sink): CMC less VBC is -0.6 mV at tt.
+
+## ota2 bias lines did not track the corners
+
+A 6 um long vcp diode moved the PMOS source margin by about 110 mV between ss 0 C and ff 85 C,
+and the NMOS sinks sat at vdsat. vcp now comes from a short 0.3u/2.5u diode with wider sources and
+cascodes (spread about 25 mV), and vcn from a 0.15u/10u diode with 32u/1u cascodes and 4u/2u
+sinks; the sinks keep 58 to 73 mV and the sources 55 to 80 mV over vdsat (int2_loop).
+
+## Loop benches found their operating point at a wrong place
+
+In int1_loop and int2_loop the DC operating point of the tied switched-capacitor network did not
+converge, or converged on a point where the outputs sat at a rail: 1 TOhm ties lose against gate
+and switch leakage, and a CMC tied to a fixed level leaves the CM loop open at DC. The ties are
+trimmed from the clocked transient's own operating point (int1: 100 MOhm with CMC tied to the
+output CM less the Cc voltage; int2: 10 GOhm with trimmed tie sources), with a nodeset at VCM,
+and each deck fails its own check when the DC point lies more than 2 mV from the transient.
