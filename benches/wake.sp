@@ -25,7 +25,7 @@ vpd_s pd_s 0 pwl(0 0 60u 0 60.002u {vddd} 104.51u {vddd} 104.512u 0
 .include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-* damped trapezoidal steps with trtol 7 and 1 TOhm from every node, as in the dc bench (tools/dc.py)
+* simulator settings as in the dc bench (tools/dc.py)
 .options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .control
 set wr_singlescale

@@ -39,10 +39,9 @@ T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
 
 
-# Damped trapezoidal steps (xmu 0.4) with trtol 7 (xtrtol: XSPICE would force 1), checked against
-# tran 2n, gear, reltol 1e-4 on the whole loop (README). rshunt puts 1 TOhm from every node to
-# ground: without it the step collapses at comparator and clock edges ("timestep too small"); its
-# 1 pA/V is far below the junction leakage of the switches and moves x1 by under 1 uV a clock.
+# Damped trapezoidal steps (xmu 0.4) with trtol 7 (xtrtol: XSPICE would force 1), and 1 TOhm from
+# every node to ground (about 1 pA/V, well below the switches' junction leakage). These settings
+# do not yet carry a run through 400 clocks (doc/failures.md), so the bench is not listed.
 OPTIONS = "method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 
 

@@ -18,31 +18,49 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 ## State and results
 
-Milestone one (the whole modulator on transistors at typical) is in progress. Built and judged:
-the bias cell and its start-up bench. Drafted, not yet judged: ota1, ota2, cmfb, clkgen, quant.
-Written with tests, waiting for the whole circuit: the dc and wake benches' measurement
-(tools/dc.py, tools/wake_post.py), the sinc2 mean (tools/sinc2.py), the loop equations
-(tools/loop.py), the sequencer (rtl/seq.sv) and the top level (circuits/dsm_core.spice).
-Everything open is in `signoff/pending`, with its reason.
+Milestone one (the whole modulator on transistors at typical) is in progress. Every leaf cell,
+the two integrator levels and the top level exist as first-cut transistors and simulate
+together; the sequencer runs beside them in Icarus through d_cosim. The block benches run at
+three corners in CI. The whole-circuit benches (dc, wake) and the offset bench are written but
+not listed yet: their transients stop with "timestep too small" long before 400 clocks (see
+doc/failures.md). Everything open is in `signoff/pending`, with its reason.
 
-| row | figure | tt | ss_cold | ff_hot | from | run |
-|---|---|---|---|---|---|---|
-| bias_start (max 10 us) | t_start_us | 0.242 | 0.283 | 0.207 | schematic | `signoff run signoff/dsm.toml`, 2026-12-22 |
-| bias_level (min 0.1 uA) | i_out_ua | 0.980 | 0.746 | 1.400 | schematic | same run |
-| every other row | | not run | | | | see `signoff/pending` |
+Figures on the schematic from `signoff run signoff/dsm.toml` in CI (`bash .ci/run` on a clean
+clone, 2026-12-22, commit "Whole macro as first-cut transistors"):
+
+| row | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias_start (max 10 us) | t_start_us | 0.242 | 0.283 | 0.207 |
+| bias_level (min 0.1 uA) | i_out_ua | 0.980 | 0.746 | 1.400 |
+| int1_pm (min 60 deg) | pm_deg | 85.7 | 0, missed (36.8 measured, CM check fails) | 89.2 |
+| int1_pm_p1, project (min 60 deg) | pm_p1_deg | 69.7 | 0, missed (53.4 measured) | 69.3 |
+| int1_cm_pm (min 45 deg) | pm_cm_deg | 89.3 | 0, missed (89.5 measured) | 85.2 |
+| int1_settle (max 0.05 %) | err_pct | 0.00008 | 0.0027 | 0.0084 |
+| int2_pm (min 60 deg) | pm_deg | 85.9 | 98.0 | 81.4 |
+| int2_cm_pm (min 45 deg) | pm_cm_deg | 76.5 | 77.3 | 76.3 |
+| every other row | | not measured | | |
+
+ota1_noise (schematic, an estimate from .noise, same run): input-referred white density 42.2 /
+65.6 / 38.0 nV/rtHz and chopped in-band noise 1.05e-12 / 2.29e-12 / 0.90e-12 V^2 at tt /
+ss_cold / ff_hot.
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
 largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
-The 20-clock timing of the whole circuit (seconds a clock, device count; review B3) is not made
-yet: the whole circuit is not complete.
+Simulation cost of the whole circuit (442 MOS: 416 in the project's cells and 26 in kit cells),
+at tt on one thread, transients of 20 to 128 clocks run while building the dc bench: 1.9
+CPU-seconds a clock with damped trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125
+time points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default; 8.2 s a
+clock with gear at reltol 1e-4 (540 points a clock), the one setting that ran 128 clocks without
+stopping. About 13 ms of CPU a time point.
 
 ## How to run
 
 - `make` builds what the benches need from source (the sequencer for d_cosim, build/seq.vvp).
-- `make run` runs the whole modulator at typical on one DC input (U=0.1 FS by default) and prints
-  the bitstream's sinc2-weighted mean; it needs the whole circuit, which is not complete yet.
+- `make run` runs the whole modulator at typical on one DC input (U=0.1 FS by default) through
+  the dc bench and prints the bitstream's sinc2-weighted mean. The dc bench is not listed in
+  `signoff/dsm.toml` while its transient stops early, so `make run` stops with an error for now.
 - `make test` is what CI runs (`bash .ci/run`): lint, unit tests, `signoff run` on each
   configuration in `signoff/`, then the pending list.
 - `make bench B=bias_start C=ss_cold` runs one bench at one corner.
@@ -61,5 +79,4 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `tools/` loop equations, sinc2 mean, the dc bench's driver and the wake bench's figures
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
 - `signoff/` the configuration, the lock's copy of the limits, and the pending list
-- `docs/review.md` the project's review table; `docs/failures.md` design failures;
-  `doc/design_review.rst` cases of the second review of the plan
+- `doc/design_review.rst` the review table; `doc/failures.md` design failures

@@ -22,15 +22,27 @@ every Cs plate), so the CMFB's Cc charges to its working value and the loop star
 OTAs' power-down pull-downs on the outputs were removed with it, since they would have drawn
 current from VCM through those switches.
 
-## Whole-circuit transients stopped with "timestep too small"
+## Whole-circuit transients stop with "timestep too small"
 
-The whole macro stopped within the first 5 to 35 clocks with "timestep too small" at a CLK edge
-or a comparator edge, under trapezoidal and gear integration alike, with and without the
-sequencer's co-simulation. Three things were changed: the 100 nF reference capacitors of the
-bench start charged (they were charging from 0 V with a 5 us time constant through the first
-clocks), the sequencer's input bridges have a 1 ns delay instead of 1 ps, and the whole-circuit
-benches run with 1 TOhm from every node to ground (rshunt), which was the change that let the
-failing case through. The integration is damped trapezoidal (xmu 0.4) with trtol 7.
+The whole macro stops within 5 to 150 clocks with "timestep too small", always within 30 ns
+after a CLK edge: at the CLK threshold, at the comparator's decision, at the RC delay of the
+non-overlap generator, or as P2 closes. The step grows after the edge, one step fails, and every
+retry down to 1e-20 s fails too. Ruled out so far, each by a run: the co-simulated sequencer (the
+runs fail without any XSPICE device), the chopper, the kit capacitor model, the linear solver,
+the Newton iteration limit, gmin, and trapezoidal against gear integration at reltol 1e-3.
+Replacing the non-overlap delay's poly resistors by ideal ones moved the failures out from about
+14 to 120-200 us. Gear at reltol 1e-4 ran 128 clocks clean but needs about 8 CPU-seconds a
+clock. Kept from this work: the bench's reference capacitors start charged, the sequencer's
+input bridges have a 0.5 ns delay (with 1 ns the CLK event fell on the pulse's own corner), and
+1 TOhm from every node to ground. Still open: the dc, wake and offset benches are not listed.
+
+## clkgen's chopper flop flipped on its own
+
+The divider's jam latches were held only by 0.15u/1u feedback inverters, and at reltol 1e-3 the
+closed slave latch flipped a few ns before P2, so the choppers were in state B during P2 and A
+during P1. Both latches now hold through clocked feedback, with enables from P2 and x2 so they
+are never open together. The flop is also cleared to state A while CHEN is low, so chopping
+always starts in state A.
 
 ## ota1 output common mode off by 14 mV
 
