@@ -49,11 +49,11 @@ with both states inside the 0.5 V swing; longest run of equal bits 11 at that li
 largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
 Simulation cost of the whole circuit (442 MOS: 416 in the project's cells and 26 in kit cells),
-at tt on one thread, transients of 20 to 128 clocks run while building the dc bench: 1.9
-CPU-seconds a clock with damped trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125
-time points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default; 8.2 s a
-clock with gear at reltol 1e-4 (540 points a clock), the one setting that ran 128 clocks without
-stopping. About 13 ms of CPU a time point.
+at tt on one thread, from transients of 25 to 128 clocks run while building the dc bench: 1.9 to
+2.5 CPU-seconds a clock with trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125 time
+points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default (345 points a
+clock); 8.2 s a clock with gear at reltol 1e-4 (540 points a clock), the one setting that ran 128
+clocks without stopping. A time point costs about 13 ms of CPU.
 
 ## How to run
 
