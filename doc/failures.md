@@ -81,3 +81,27 @@ and switch leakage, and a CMC tied to a fixed level leaves the CM loop open at D
 trimmed from the clocked transient's own operating point (int1: 100 MOhm with CMC tied to the
 output CM less the Cc voltage; int2: 10 GOhm with trimmed tie sources), with a nodeset at VCM,
 and each deck fails its own check when the DC point lies more than 2 mV from the transient.
+
+## ota1 phase margin 37 degrees at ss_cold
+
+At ss 0 C the input chopper's NMOS is off at VCM and its 1 um PMOS is about 30 kOhm, which put a
+pole near 25 MHz on the input gates, while sc1's top-plate switch (about 75 kOhm at ss_cold, the
+PMOS alone) raised the loop gain above a few MHz: the crossover moved to 31 MHz and the margin
+fell to 37 degrees in P2 and 53 in P1. The input chopper's PMOS is now 8 um (4.8 kOhm at ss_cold,
+which also removed most of the ss_cold noise), and 0.3 pF across the outputs holds the crossover
+at 11 to 13 MHz: 88 and 85 degrees at ss_cold.
+
+## ota1 replica ran in triode at ss_cold
+
+The VBC replica's NMOS cascode sat in triode (its drain is VBC, the sink's Vgs), and its 1 um tail
+finger carried 16% less than 1/14 of the 2 um-finger tail (narrow-width effect): the output CM
+missed VCM by 12 mV at ss_cold. The replica sink is now a plain diode and every copy of IB uses
+the same 1u/2u finger: under 1 mV at every corner.
+
+## Chopper offset follows the D-to-chopper alignment
+
+With D alternating at fs/2 in step with the chopper, the offset bench reads about 117 uV of
+opposite sign in the two alignments, with no mismatch. Moving ota1's output chopper from the
+floating outputs to the low-impedance cascode sources did not change it; it scales with the
+input pair's size, so it comes from the input side: the input chopper swaps the pair's gate
+charge, whose part toward the folding nodes follows x1. Not fixed yet.
