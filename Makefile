@@ -14,11 +14,16 @@ C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all run test unit lint loop bench signoff clean
-all: build/seq.vvp
+all: build/seq.vvp build/clock.inc
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+# the whole-circuit benches' clock, long enough for the dc bench
+build/clock.inc: tools/clock.py
+	@mkdir -p build
+	$(PYTHON) tools/clock.py 830e-6 $@
 
 lint:
 	verilator --lint-only -Wall rtl/seq.sv

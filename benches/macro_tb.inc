@@ -3,6 +3,7 @@
 *   .param u_fs=...          differential DC input in FS (1 V differential peak)
 *   vpd_s pd_s 0 ...         the power-down waveform at VDDD levels (high = asleep)
 *   vdda_s vdda 0 ...        the VDDA supply (a ramp or a constant), vddd_s vddd 0 ... likewise
+*   vclk_s clk_s 0 ...       the clock source (a pulse, or build/clock.inc)
 *   .model seqm d_cosim simulation="ivlng" sim_args=["<abs path>/build/seq.vvp"]
 * and the analysis. Sources reach the pins through their real source impedance and edges.
 
@@ -23,8 +24,7 @@ rinp inp_s INP 1k
 vinn_s inn_s 0 {0.6 - u_fs/2}
 rinn inn_s INN 1k
 
-* ---- clock: 512 kHz, 50 %, 2 ns edges, 50 Ohm; first rise at 1 us ----
-vclk_s clk_s 0 pulse(0 {vddd} 1u 2n 2n 0.97456u 1.953125u)
+* ---- clock through 50 Ohm: the deck's source clk_s, 512 kHz, 50 %, 2 ns edges, first rise at 1 us ----
 rclk clk_s CLK 50
 rpd pd_s PD 50
 

@@ -20,12 +20,14 @@ vpd_s pd_s 0 pwl(0 0 60u 0 60.002u {vddd} 104.51u {vddd} 104.512u 0
 + 140u 0 140.002u {vddd} 157.26u {vddd} 157.262u 0
 + 185u 0 185.002u {vddd} 185.010u {vddd} 185.012u 0
 + 210u 0 210.002u {vddd} 211.0u {vddd} 211.002u 0)
+.include build/clock.inc
 .include circuits/int1.spice
 .include circuits/int2.spice
 .include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-* simulator settings as in the dc bench (tools/dc.py)
+* Damped trapezoidal steps with trtol 7; the clock's dense time points keep steps short at the
+* edges (tools/clock.py), and 1 TOhm from every node holds floating nodes (doc/failures.md)
 .options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .control
 set wr_singlescale

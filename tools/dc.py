@@ -39,9 +39,9 @@ T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
 
 
-# Damped trapezoidal steps (xmu 0.4) with trtol 7 (xtrtol: XSPICE would force 1), and 1 TOhm from
-# every node to ground (about 1 pA/V, well below the switches' junction leakage). These settings
-# do not yet carry a run through 400 clocks (doc/failures.md), so the bench is not listed.
+# Damped trapezoidal steps with trtol 7 (xtrtol: XSPICE would force 1) and 1 TOhm from every node
+# to ground (about 1 pA/V, below the switches' junction leakage), with the wake bench's clock. The
+# run still stops within a few hundred clocks (doc/failures.md), so the bench is not listed.
 OPTIONS = "method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 
 
@@ -112,6 +112,7 @@ def deck(u, header, netlist, clocks):
 vdda_s vdda 0 pwl(0 0 {T_RAMP} {{vdd}})
 vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
 vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
+.include {ROOT}/build/clock.inc
 .include {ROOT}/benches/macro_tb.inc
 .options {OPTIONS}
 .control
@@ -141,8 +142,9 @@ def run(inputs, clocks, minutes):
         header, netlist, vddd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDDD"])
     except (KeyError, ValueError) as e:
         raise SystemExit(f"dc: signoff's environment is incomplete: {e}")
-    if not (ROOT / "build/seq.vvp").is_file():
-        raise SystemExit("dc: build/seq.vvp is missing: run make first")
+    for built in ("build/seq.vvp", "build/clock.inc"):
+        if not (ROOT / built).is_file():
+            raise SystemExit(f"dc: {built} is missing: run make first")
     jobs = []
     for u in inputs:
         folder = top / tag(u)
@@ -193,7 +195,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--inputs", default=os.environ.get("DSM_DC_INPUTS", ",".join(str(u) for u in INPUTS)))
     ap.add_argument("--clocks", type=int, default=400)
-    ap.add_argument("--minutes", type=float, default=25)
+    ap.add_argument("--minutes", type=float, default=44)
     args = ap.parse_args(argv)
     try:
         inputs = [float(x) for x in args.inputs.split(",")]

@@ -25,16 +25,24 @@ current from VCM through those switches.
 ## Whole-circuit transients stop with "timestep too small"
 
 The whole macro stops within 5 to 150 clocks with "timestep too small", always within 30 ns
-after a CLK edge: at the CLK threshold, at the comparator's decision, at the RC delay of the
-non-overlap generator, or as P2 closes. The step grows after the edge, one step fails, and every
-retry down to 1e-20 s fails too. Ruled out so far, each by a run: the co-simulated sequencer (the
-runs fail without any XSPICE device), the chopper, the kit capacitor model, the linear solver,
-the Newton iteration limit, gmin, and trapezoidal against gear integration at reltol 1e-3.
-Replacing the non-overlap delay's poly resistors by ideal ones moved the failures out from about
-14 to 120-200 us. Gear at reltol 1e-4 ran 128 clocks clean but needs about 8 CPU-seconds a
-clock. Kept from this work: the bench's reference capacitors start charged, the sequencer's
-input bridges have a 0.5 ns delay (with 1 ns the CLK event fell on the pulse's own corner), and
-1 TOhm from every node to ground. Still open: the dc, wake and offset benches are not listed.
+after a CLK edge: at the CLK threshold, at the comparator's decision or reset, at the RC delay of
+the non-overlap generator, or as P2 closes. The cause is numerical. When a step is rejected for
+its truncation error, ngspice starts the retry's Newton iteration from the rejected solution,
+not from the last accepted point, and the kit's compiled PSP and r3_cmc models have no voltage
+limiting. A latch (StrongARM, SR latch, clkgen's latches) then converges to the other decision,
+or the NAND stacks after it cycle until a node overflows to NaN, and every further retry starts
+from NaN. A run that finishes can therefore still carry a comparator decision that the
+simulator flipped; the loop corrects such a flip, so the sinc2 mean is spoilt only by one near
+the end of the window.
+
+Ruled out by runs: the co-simulated sequencer (runs fail with no XSPICE device), the chopper, the
+kit capacitor model, the linear solver, the Newton iteration limit, gmin, bypass, trapezoidal
+against gear at reltol 1e-3 to 3e-4, step ceilings of 10 to 50 ns, extra breakpoints after each
+edge, a clock with dense time points along and after each edge, and larger latch capacitances.
+Gear at reltol 1e-4 (about 540 time points and 8 CPU-seconds a clock) ran 128 clocks clean and
+is what the dc bench uses; it is too slow for CI at three corners. Kept from this work: the
+bench's reference capacitors start charged, the sequencer's input bridges have a 0.5 ns delay
+(with 1 ns the CLK event fell on the pulse's own corner), and 1 TOhm from every node to ground.
 
 ## clkgen's chopper flop flipped on its own
 
