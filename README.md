@@ -20,44 +20,57 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 Milestone one (the whole modulator on transistors at typical) is in progress. Every leaf cell,
 the two integrator levels and the top level exist as first-cut transistors and simulate
-together; the sequencer runs beside them in Icarus through d_cosim. The block benches run at
-three corners in CI. The whole-circuit benches (dc, wake) and the offset bench are written but
-not listed yet: their transients stop with "timestep too small" long before 400 clocks (see
-doc/failures.md). Everything open is in `signoff/pending`, with its reason.
+together, with the sequencer beside them in Icarus through d_cosim. The block benches and the
+whole-circuit wake bench run at three corners in CI. The dc bench (the bitstream mean over 400
+clocks) and the offset bench are written but not listed: their long transients still stop with
+"timestep too small" (doc/failures.md), so the main function is not yet shown on transistors.
+Everything open is in `signoff/pending`, with its reason.
 
 Figures on the schematic from `signoff run signoff/dsm.toml` in CI (`bash .ci/run` on a clean
-clone, 2026-12-22, commit "Whole macro as first-cut transistors"):
+clone, 2026-12-22, commit "Wake bench listed"):
 
 | row | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | bias_start (max 10 us) | t_start_us | 0.242 | 0.283 | 0.207 |
 | bias_level (min 0.1 uA) | i_out_ua | 0.980 | 0.746 | 1.400 |
-| int1_pm (min 60 deg) | pm_deg | 85.7 | 0, missed (36.8 measured, CM check fails) | 89.2 |
-| int1_pm_p1, project (min 60 deg) | pm_p1_deg | 69.7 | 0, missed (53.4 measured) | 69.3 |
-| int1_cm_pm (min 45 deg) | pm_cm_deg | 89.3 | 0, missed (89.5 measured) | 85.2 |
-| int1_settle (max 0.05 %) | err_pct | 0.00008 | 0.0027 | 0.0084 |
+| int1_pm (min 60 deg) | pm_deg | 94.5 | 87.7 | 88.1 |
+| int1_pm_p1, project (min 60 deg) | pm_p1_deg | 81.9 | 85.1 | 80.0 |
+| int1_cm_pm (min 45 deg) | pm_cm_deg | 89.2 | 93.3 | 85.2 |
+| int1_settle (max 0.05 %) | err_pct | 0.0003 | 0.0013 | 0.0077 |
 | int2_pm (min 60 deg) | pm_deg | 85.9 | 98.0 | 81.4 |
 | int2_cm_pm (min 45 deg) | pm_cm_deg | 76.5 | 77.3 | 76.3 |
-| every other row | | not measured | | |
+| power_active (max 130 uW, tt) | p_active_uw | 41.5 | | |
+| pd_current (max 1 uA, ff_hot; stretch 0.2) | i_pd_ua | | | 0.093 |
+| wake_bias (max 20 us) | t_bias_us | 0.265 | 0.312 | 0.226 |
+| wake_ready (max 20 us) | t_ready_us | 11.7 | 11.7 | 11.7 |
+| ready_after_bias, project (min 2 us) | ready_after_bias_us | 8.58 | 8.58 | 6.63 |
+| dc_typical, dc, offset, model and sequencer rows | | not measured | | |
 
-ota1_noise (schematic, an estimate from .noise, same run): input-referred white density 42.2 /
-65.6 / 38.0 nV/rtHz and chopped in-band noise 1.05e-12 / 2.29e-12 / 0.90e-12 V^2 at tt /
-ss_cold / ff_hot.
+The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
+ngspice. Other figures of the same run: ota1's output CM within 0.83 mV of VCM and its gain at
+the 0.5 V differential swing edge 54.9 / 50.8 / 46.6 dB (int1_loop); READY falls 2.3 to 2.5 ns
+after PD rises. ota1_noise has no row and is not run by `signoff run`; `signoff sim` runs of it
+(schematic, an estimate from .noise) give an input-referred white density of 35.8 / 40.8 / 34.7
+nV/rtHz and chopped in-band noise of 7.7e-13 / 9.5e-13 / 7.7e-13 V^2 at tt / ss_cold / ff_hot.
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
 largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
-Simulation cost of the whole circuit (442 MOS: 416 in the project's cells and 26 in kit cells),
-at tt on one thread, from transients of 25 to 128 clocks run while building the dc bench: 1.9 to
-2.5 CPU-seconds a clock with trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125 time
-points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default (345 points a
-clock); 8.2 s a clock with gear at reltol 1e-4 (540 points a clock), the one setting that ran 128
-clocks without stopping. A time point costs about 13 ms of CPU.
+Simulation cost of the whole circuit (411 MOS in the project's cells and 26 in kit cells), at tt
+on one thread, from the transients run while building the whole-circuit benches: 1.9 to 2.5
+CPU-seconds a clock with damped trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125
+time points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default (345
+points a clock); 3.9 s a clock with the same steps and a clock source carrying dense time points
+along and after each edge (about 540 points a clock), the setting of the wake bench, whose 123
+clocks complete at every corner; 6.4 to 8.2 s a clock with gear at reltol 1e-4 (540 points a
+clock). A time point costs about 7 to 13 ms of CPU. No setting tried has yet carried all three
+dc inputs through 400 clocks.
 
 ## How to run
 
-- `make` builds what the benches need from source (the sequencer for d_cosim, build/seq.vvp).
+- `make` builds what the benches need from source: the sequencer for d_cosim (build/seq.vvp)
+  and the whole-circuit benches' clock (build/clock.inc, tools/clock.py).
 - `make run` runs the whole modulator at typical on one DC input (U=0.1 FS by default) through
   the dc bench and prints the bitstream's sinc2-weighted mean. The dc bench is not listed in
   `signoff/dsm.toml` while its transient stops early, so `make run` stops with an error for now.
@@ -76,7 +89,8 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `circuits/` leaf cells (one a file) and the levels above (`dsm_core.spice`)
 - `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro
 - `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim
-- `tools/` loop equations, sinc2 mean, the dc bench's driver and the wake bench's figures
+- `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures and the
+  whole-circuit benches' clock
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
 - `signoff/` the configuration, the lock's copy of the limits, and the pending list
 - `doc/design_review.rst` the review table; `doc/failures.md` design failures

@@ -38,11 +38,13 @@ the end of the window.
 Ruled out by runs: the co-simulated sequencer (runs fail with no XSPICE device), the chopper, the
 kit capacitor model, the linear solver, the Newton iteration limit, gmin, bypass, trapezoidal
 against gear at reltol 1e-3 to 3e-4, step ceilings of 10 to 50 ns, extra breakpoints after each
-edge, a clock with dense time points along and after each edge, and larger latch capacitances.
-Gear at reltol 1e-4 (about 540 time points and 8 CPU-seconds a clock) ran 128 clocks clean and
-is what the dc bench uses; it is too slow for CI at three corners. Kept from this work: the
-bench's reference capacitors start charged, the sequencer's input bridges have a 0.5 ns delay
-(with 1 ns the CLK event fell on the pulse's own corner), and 1 TOhm from every node to ground.
+edge, and larger latch capacitances. Gear at reltol 1e-4 (about 540 time points and 8
+CPU-seconds a clock) ran 128 clocks clean on one input but stopped after 12 clocks on another.
+A clock source with dense time points along and after each edge (tools/clock.py) carries the
+wake bench's 123 clocks at all three corners, which is how the wake bench runs now, but a dc run
+still stopped after 10 clocks. Kept from this work: the bench's reference capacitors start
+charged, the sequencer's input bridges have a 0.5 ns delay (with 1 ns the CLK event fell on the
+pulse's own corner), 1 TOhm from every node to ground, and the dense clock.
 
 ## clkgen's chopper flop flipped on its own
 
