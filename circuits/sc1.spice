@@ -90,14 +90,15 @@ xc_i1n_u31 VGP OUTN cap_cmim w=6.4u l=6.4u
 xc_i1n_u32 VGP OUTN cap_cmim w=6.4u l=6.4u
 
 * input sampling, bottom plates (P1, opens after P1E)
-* 1u N + 2u P: about 3 kOhm over 0.1-1.1 V, small beside the 1 kOhm source
+* wider than the top-plate switches: these carry the input's whole 0.1-1.1 V range
 xm_in_p_n INP P1 bp VSS sg13_lv_nmos w=1u l=0.13u
 xm_in_p_p INP P1B bp VDDA sg13_lv_pmos w=2u l=0.13u
 xm_in_n_n INN P1 bn VSS sg13_lv_nmos w=1u l=0.13u
 xm_in_n_p INN P1B bn VDDA sg13_lv_pmos w=2u l=0.13u
 
 * top plates to VCM (P1E, opens first)
-* near minimum: little charge to inject, about 16 kOhm at ss_cold
+* near minimum for little injection: about 19 kOhm at tt, 75 kOhm at ss_cold where only the PMOS
+* conducts at VCM (int1_settle still settles to 0.0013 % there)
 xm_tv_p_n VCM P1E tp VSS sg13_lv_nmos w=0.3u l=0.13u
 xm_tv_p_p VCM P1EB tp VDDA sg13_lv_pmos w=0.6u l=0.13u
 xm_tv_n_n VCM P1E tn VSS sg13_lv_nmos w=0.3u l=0.13u
