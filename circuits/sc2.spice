@@ -20,7 +20,7 @@ xc_i2n_u3 VGP OUTN cap_cmim w=5.7u l=5.7u
 xc_i2n_u4 VGP OUTN cap_cmim w=5.7u l=5.7u
 
 * sampling of x1 on the bottom plates (P1), top plates to VCM (P1E)
-* minimum TGs: 0.1 pF settles in a few ns even at ss_cold
+* minimum TGs: 0.1 pF settles within a few tens of ns even at ss_cold
 xm_in_p_n INP P1 bp VSS sg13_lv_nmos w=0.3u l=0.13u
 xm_in_p_p INP P1B bp VDDA sg13_lv_pmos w=0.6u l=0.13u
 xm_in_n_n INN P1 bn VSS sg13_lv_nmos w=0.3u l=0.13u
