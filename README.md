@@ -46,6 +46,11 @@ clone, 2026-12-22, commit "Wake bench listed"):
 | ready_after_bias, project (min 2 us) | ready_after_bias_us | 8.58 | 8.58 | 6.63 |
 | dc_typical, dc, offset, model and sequencer rows | | not measured | | |
 
+Outside CI, `python3 tools/dc.py` at tt (schematic, 2026-12-22, the settings now in the dc
+driver) carried two of the three inputs through 400 clocks after the reset release: -0.4 FS read
+-0.40005 and +0.5 FS read +0.50005 as sinc2-weighted means (0.005 %FS each); the +0.1 FS run
+stopped at 21.5 us with "timestep too small".
+
 The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
 ngspice. Other figures of the same run: ota1's output CM within 0.83 mV of VCM and its gain at
 the 0.5 V differential swing edge 54.9 / 50.8 / 46.6 dB (int1_loop); READY falls 2.3 to 2.5 ns
