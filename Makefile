@@ -20,10 +20,10 @@ build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
-# the whole-circuit benches' clock, long enough for the dc bench
+# the wake bench's clock
 build/clock.inc: tools/clock.py
 	@mkdir -p build
-	$(PYTHON) tools/clock.py 830e-6 $@
+	$(PYTHON) tools/clock.py 250e-6 $@
 
 lint:
 	verilator --lint-only -Wall rtl/seq.sv

@@ -29,19 +29,20 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import clock  # noqa: E402
 import sinc2  # noqa: E402
 
 INPUTS = (-0.4, 0.1, 0.5)
-TCLK = 1.0 / 512e3
-T_FIRST_EDGE = 1e-6     # first CLK rise in benches/macro_tb.inc
+TCLK = clock.PERIOD
 T_RAMP = 1e-6           # supplies ramp from 0 with PD high: a defined start, no DC operating point
 T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
 
 
 # Damped trapezoidal steps with trtol 7 (xtrtol: XSPICE would force 1) and 1 TOhm from every node
-# to ground (about 1 pA/V, below the switches' junction leakage), with the wake bench's clock. The
-# run still stops within a few hundred clocks (doc/failures.md), so the bench is not listed.
+# to ground (about 1 pA/V, below the switches' junction leakage), with the wake bench's clock
+# (tools/clock.py, written into each run's folder). The run still stops within a few hundred
+# clocks (doc/failures.md), so the bench is not listed.
 OPTIONS = "method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
 
 
@@ -99,8 +100,12 @@ def bits_after_reset(wave, level, count):
     return [1 if v > level else 0 for v in out], t_rel
 
 
+def stop_time(clocks):
+    return T_PD_RELEASE + T_WAKE_MAX + (clocks + 2) * TCLK
+
+
 def deck(u, header, netlist, clocks):
-    tstop = T_PD_RELEASE + T_WAKE_MAX + (clocks + 2) * TCLK
+    tstop = stop_time(clocks)
     return f"""* dc: whole macro at u = {u:+.3f} FS, {clocks} clocks after reset (written by tools/dc.py)
 .include {header}
 .include {netlist}
@@ -112,7 +117,7 @@ def deck(u, header, netlist, clocks):
 vdda_s vdda 0 pwl(0 0 {T_RAMP} {{vdd}})
 vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
 vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
-.include {ROOT}/build/clock.inc
+.include clock.inc
 .include {ROOT}/benches/macro_tb.inc
 .options {OPTIONS}
 .control
@@ -142,14 +147,14 @@ def run(inputs, clocks, minutes):
         header, netlist, vddd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDDD"])
     except (KeyError, ValueError) as e:
         raise SystemExit(f"dc: signoff's environment is incomplete: {e}")
-    for built in ("build/seq.vvp", "build/clock.inc"):
-        if not (ROOT / built).is_file():
-            raise SystemExit(f"dc: {built} is missing: run make first")
+    if not (ROOT / "build/seq.vvp").is_file():
+        raise SystemExit("dc: build/seq.vvp is missing: run make first")
     jobs = []
     for u in inputs:
         folder = top / tag(u)
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
+        clock.write(stop_time(clocks) + TCLK, folder / "clock.inc")
         (folder / "run.sp").write_text(deck(u, header, netlist, clocks))
         log = open(folder / "run.log", "w")
         jobs.append((u, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
@@ -164,8 +169,12 @@ def run(inputs, clocks, minutes):
             code = "time-out"
         log.close()
         text = (folder / "run.log").read_text(errors="replace")
-        if (code != 0 or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text
-                or "aborted" in text or "too small" in text):
+        stopped = re.search(r"timestep too small; time = \S+", text, re.I)
+        if stopped or "aborted" in text:
+            what = stopped.group(0) if stopped else "transient aborted"
+            failed.append(f"u={u}: {what}; see {folder / 'run.log'}")
+            continue
+        if code != 0 or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text:
             failed.append(f"u={u}: ngspice ended with {code}; see {folder / 'run.log'}")
             continue
         try:
