@@ -13,12 +13,18 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean
-all: build/seq.vvp build/clock.inc
+.PHONY: all run test unit lint loop bench signoff clean gds
+all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+# the drawn cells: the first integrator and the bias (KLayout, IHP's PCells)
+gds:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
 # the wake bench's clock
 build/clock.inc: tools/clock.py

@@ -265,31 +265,34 @@ while k < 4
     echo "check: $state .op output CM misses the transient's by more than 1 mV"
   end
 
-  * saturation of the OTA core at this point
-  foreach dev $nmos_core
-    let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
-    let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
-    let marg = vds - vdss
-    if marg < sat_worst
-      let sat_worst = marg
+  * saturation of the OTA core at this point; an extracted netlist renames its devices, so a
+  * configuration of drawn cells sets drawn and the check stays with the schematic runs
+  if $?drawn = 0
+    foreach dev $nmos_core
+      let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
+      let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
+      let marg = vds - vdss
+      if marg < sat_worst
+        let sat_worst = marg
+      end
+      if marg < 0.05
+        let bad = bad + 1
+        let marg_mv = marg * 1e3
+        echo "check: $state $dev vds - vdsat = $&marg_mv mV"
+      end
     end
-    if marg < 0.05
-      let bad = bad + 1
-      let marg_mv = marg * 1e3
-      echo "check: $state $dev vds - vdsat = $&marg_mv mV"
-    end
-  end
-  foreach dev $pmos_core
-    let vds = abs(@n.xota.{$dev}.nsg13_lv_pmos[vds])
-    let vdss = abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss])
-    let marg = vds - vdss
-    if marg < sat_worst
-      let sat_worst = marg
-    end
-    if marg < 0.05
-      let bad = bad + 1
-      let marg_mv = marg * 1e3
-      echo "check: $state $dev vds - vdsat = $&marg_mv mV"
+    foreach dev $pmos_core
+      let vds = abs(@n.xota.{$dev}.nsg13_lv_pmos[vds])
+      let vdss = abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss])
+      let marg = vds - vdss
+      if marg < sat_worst
+        let sat_worst = marg
+      end
+      if marg < 0.05
+        let bad = bad + 1
+        let marg_mv = marg * 1e3
+        echo "check: $state $dev vds - vdsat = $&marg_mv mV"
+      end
     end
   end
 
@@ -448,7 +451,11 @@ if bad > 0
 end
 echo "checks_failed = $&bad"
 echo "ocm_err_mv = $&ocm_err_mv"
-echo "sat_margin_mv = $&sat_margin_mv"
+if $?drawn = 0
+  echo "sat_margin_mv = $&sat_margin_mv"
+else
+  echo "note: saturation check not run, the extracted netlist renames the devices"
+end
 echo "loop_gain_db = $&gain_loop"
 echo "ota_gain_db = $&gain_ota"
 echo "ota_gain_swing_db = $&gain_swing"

@@ -58,10 +58,4 @@ xm_rst_on_n VCM RST crn_o VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_rst_on_p VCM RSTB crn_o VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm_rst_cn_n VBC RST crn_c VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_rst_cn_p VBC RSTB crn_c VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
-* --- estimated wire loads (internal nodes): plate routing about 20 um of metal each
-*     (0.1 fF/um) plus the bottom-plate parasitic of cmim about 5% of Cr on the _c plates
-xcp_crp_o crp_o VSS cparasitic c=2f
-xcp_crn_o crn_o VSS cparasitic c=2f
-xcp_crp_c crp_c VSS cparasitic c=4.5f
-xcp_crn_c crn_c VSS cparasitic c=4.5f
 .ends cmfb

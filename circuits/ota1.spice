@@ -10,9 +10,9 @@
 
 * Power-down (EN low): IB, VBC, fa/fb and bna/bnb pulled to VSS, vbp and vcp to VDDA.
 * The outputs and inputs stay at VCM through sc1's reset TGs. VDDA-to-VSS paths and their cut
-* (ff, 1.26 V, 85 C), 36 nA in all:
+* (ff, 1.26 V, 85 C), 40 nA in all:
 *   vbp and vcp diode branches: xm_vbp_mir, xm_vcp_mir (NMOS, gate IB = VSS)  17 and 8 nA
-*   sources, replica source, booster loads (PMOS, gate vbp = VDDA)            6 nA
+*   sources, replica source, booster loads (PMOS, gate vbp = VDDA)           11 nA
 *   local inverters: one minimum device off each                               4 nA
 
 * local EN buffer at VDDA level
@@ -25,14 +25,18 @@ xm_en_buf_p en_a enb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 * one finger width keeps the replica tail (a single finger) at exactly 1/14 of the tail
 xm_ib_dio IB IB VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 
-* PMOS source bias: 1 IB into the PMOS unit 4u/2u
+* PMOS source bias: 1 IB into two PMOS units 4u/2u
 * no cascode here: one biased from a second diode never started, because it waited for vbp
 xm_vbp_mir vbp IB VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-xm_vbp_dio vbp vbp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+xm_vbp_dio vbp vbp VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
 
-* PMOS cascode bias: 0.5 IB into a weak diode, folding nodes about 0.25 V below VDDA
+* PMOS cascode bias: 0.5 IB into a narrow diode of the cascodes' length
+* It runs at about 50 times the cascodes' current density, so its extra Vsg over theirs is a few
+* kT/q and follows the sources' vdsat. This keeps the sources 60-70 mV over vdsat from ss 0 C to
+* ff 85 C and leaves the rest of the top headroom to the cascodes. The former 0.75u/8u diode held
+* the folding nodes 0.69 V below vcp at every corner and starved the cascodes at ff 85 C.
 xm_vcp_mir vcp IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-xm_vcp_dio vcp vcp VDDA VDDA sg13_lv_pmos w=0.75u l=8u ng=1
+xm_vcp_dio vcp vcp VDDA VDDA sg13_lv_pmos w=0.22u l=1u ng=1
 
 * bias line decoupling, about 0.1 pF each
 xc_vbp VDDA vbp cap_cmim w=8.2u l=8.2u
@@ -58,10 +62,10 @@ xm_in_b fb gb tail VSS sg13_lv_nmos w=40u l=1u ng=8
 * tail 7 IB: at least 5 uA at ss 0 C, where IB is 0.75 uA
 xm_tail tail IB VSS VSS sg13_lv_nmos w=14u l=2u ng=14
 
-* PMOS sources 8 units each
+* PMOS sources 16 units each, 8 times the vbp diode
 * vbp's mirror runs about 20% above IB, so each source carries 1.29 to 1.34 times the tail
-xm_src_a fa vbp VDDA VDDA sg13_lv_pmos w=32u l=2u ng=8
-xm_src_b fb vbp VDDA VDDA sg13_lv_pmos w=32u l=2u ng=8
+xm_src_a fa vbp VDDA VDDA sg13_lv_pmos w=64u l=2u ng=16
+xm_src_b fb vbp VDDA VDDA sg13_lv_pmos w=64u l=2u ng=16
 
 * output chopper, PMOS side
 * the folding nodes sit near VDDA - 0.25 V, where only a PMOS conducts; about 1 kOhm, 5 mV
@@ -71,21 +75,25 @@ xm_chp_a_b fb CHAB sb VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 xm_chp_b_a fa CHBB sb VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 xm_chp_b_b fb CHBB sa VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 
-* PMOS cascodes, about 6 uA each at tt, weak inversion for the upper swing
-xm_pc_a OUTN vcp sa VDDA sg13_lv_pmos w=24u l=1u ng=4
-xm_pc_b OUTP vcp sb VDDA sg13_lv_pmos w=24u l=1u ng=4
+* PMOS cascodes, about 6 uA each at tt
+* wide for a low vdsat: at 0.85 V output and VDDA 1.14 V, source, switch and cascode share 0.29 V
+xm_pc_a OUTN vcp sa VDDA sg13_lv_pmos w=96u l=1u ng=16
+xm_pc_b OUTP vcp sb VDDA sg13_lv_pmos w=96u l=1u ng=16
 
-* NMOS cascodes
-xm_nc_a OUTN bna ta VSS sg13_lv_nmos w=16u l=0.5u ng=4
-xm_nc_b OUTP bnb tb VSS sg13_lv_nmos w=16u l=0.5u ng=4
+* NMOS cascodes, wide for a low vdsat at 0.35 V output
+xm_nc_a OUTN bna ta VSS sg13_lv_nmos w=32u l=0.5u ng=8
+xm_nc_b OUTP bnb tb VSS sg13_lv_nmos w=32u l=0.5u ng=8
 
 * regulated-cascode boosters, 0.5 IB each
 * sg13_lv NMOS alone gives gm/gds of only 20-30. They sense the cascode sources, after the
 * chopper, so the boost loop stays closed through the break.
-xm_bst_a bna ta VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-xm_bst_b bnb tb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-xm_bst_ld_a bna vbp VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1
-xm_bst_ld_b bnb vbp VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1
+* The booster's Vgs sets the sinks' Vds, 0.21 V at ff 85 C to 0.31 V at ss 0 C. Its width is
+* a compromise: narrower starves the NMOS cascode at 0.35 V output at ss 0 C, wider puts the
+* sinks within 50 mV of vdsat at ff 85 C.
+xm_bst_a bna ta VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
+xm_bst_b bnb tb VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
+xm_bst_ld_a bna vbp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+xm_bst_ld_b bnb vbp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
 
 * output chopper, NMOS side, about 1 kOhm
 xm_chn_a_a na CHA ta VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -94,8 +102,9 @@ xm_chn_b_a na CHB tb VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xm_chn_b_b nb CHB ta VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * NMOS sinks, about 6 uA each at balance, gate CMC
-xm_snk_a na CMC VSS VSS sg13_lv_nmos w=14u l=2u ng=7
-xm_snk_b nb CMC VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+* wide for a vdsat below the boosters' Vgs at ff 85 C
+xm_snk_a na CMC VSS VSS sg13_lv_nmos w=28u l=2u ng=14
+xm_snk_b nb CMC VSS VSS sg13_lv_nmos w=28u l=2u ng=14
 
 * VBC replica: one core half at 1/7, each device at the core's current density and finger width
 * The sink is a plain diode. Its Vds (its own Vgs) lands within a few mV of the core sinks'
@@ -103,9 +112,9 @@ xm_snk_b nb CMC VSS VSS sg13_lv_nmos w=14u l=2u ng=7
 xm_rep_tail rep_t IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xm_rep_in_a rep_f ga rep_t VSS sg13_lv_nmos w=2.857u l=1u ng=1
 xm_rep_in_b rep_f gb rep_t VSS sg13_lv_nmos w=2.857u l=1u ng=1
-xm_rep_src rep_f vbp VDDA VDDA sg13_lv_pmos w=4.571u l=2u ng=1
-xm_rep_pc VBC vcp rep_f VDDA sg13_lv_pmos w=3.429u l=1u ng=1
-xm_rep_snk VBC VBC VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+xm_rep_src rep_f vbp VDDA VDDA sg13_lv_pmos w=9.143u l=2u ng=2
+xm_rep_pc VBC vcp rep_f VDDA sg13_lv_pmos w=13.714u l=1u ng=2
+xm_rep_snk VBC VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 * VBC decoupling against the CMFB refresh kicks
 xc_vbc VBC VSS cap_cmim w=11.5u l=11.5u
 
@@ -124,27 +133,4 @@ xm_pd_fa fa enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_pd_fb fb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_pd_bna bna enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_pd_bnb bnb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* wire loads
-xcp_enb enb VSS cparasitic c=2f
-xcp_en_a en_a VSS cparasitic c=2f
-xcp_vbp vbp VSS cparasitic c=4f
-xcp_vcp vcp VSS cparasitic c=4f
-xcp_ga ga VSS cparasitic c=2.5f
-xcp_gb gb VSS cparasitic c=2.5f
-xcp_tail tail VSS cparasitic c=2f
-xcp_fa fa VSS cparasitic c=3f
-xcp_fb fb VSS cparasitic c=3f
-xcp_sa sa VSS cparasitic c=2f
-xcp_sb sb VSS cparasitic c=2f
-xcp_outp OUTP VSS cparasitic c=4f
-xcp_outn OUTN VSS cparasitic c=4f
-xcp_na na VSS cparasitic c=1.5f
-xcp_nb nb VSS cparasitic c=1.5f
-xcp_ta ta VSS cparasitic c=1.5f
-xcp_tb tb VSS cparasitic c=1.5f
-xcp_bna bna VSS cparasitic c=2.5f
-xcp_bnb bnb VSS cparasitic c=2.5f
-xcp_rep_f rep_f VSS cparasitic c=1f
-xcp_vbc VBC VSS cparasitic c=2f
 .ends ota1

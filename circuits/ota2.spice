@@ -34,11 +34,12 @@ xm_vbp_mir vbp_m IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xm_cut_vbp vbp en_b vbp_m VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xm_vbp_dio vbp vbp VDDA VDDA sg13_lv_pmos w=8u l=2u ng=4
 
-* PMOS cascode bias: 0.25 uA into a narrow diode
-* L = 2.5u keeps the sources 55-80 mV over vdsat from ss 0 C to ff 85 C; longer diodes spread
+* PMOS cascode bias: 0.25 uA into a narrow diode of the cascodes' length
+* At about 40 times the cascodes' current density its extra Vsg follows the sources' vdsat, so
+* the sources sit 60-70 mV over vdsat from ss 0 C to ff 85 C and the cascodes get the rest.
 xm_vcp_mir vcp_m IB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xm_cut_vcp vcp en_b vcp_m VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xm_vcp_dio vcp vcp VDDA VDDA sg13_lv_pmos w=0.3u l=2.5u ng=1
+xm_vcp_dio vcp vcp VDDA VDDA sg13_lv_pmos w=0.24u l=1u ng=1
 
 * NMOS cascode bias: 0.25 uA into a narrow diode
 * with the wide cascodes this puts the sinks 58-73 mV over vdsat from tt to ff 85 C
@@ -62,8 +63,9 @@ xm_src_p fold_p vbp VDDA VDDA sg13_lv_pmos w=24u l=2u ng=12
 xm_src_n fold_n vbp VDDA VDDA sg13_lv_pmos w=24u l=2u ng=12
 
 * PMOS cascodes, wide for a low vdsat at 0.85 V output
-xm_cp_p OUTP vcp fold_p VDDA sg13_lv_pmos w=8u l=1u ng=4
-xm_cp_n OUTN vcp fold_n VDDA sg13_lv_pmos w=8u l=1u ng=4
+* at VDDA 1.14 V the source and cascode share 0.29 V there
+xm_cp_p OUTP vcp fold_p VDDA sg13_lv_pmos w=32u l=1u ng=16
+xm_cp_n OUTN vcp fold_n VDDA sg13_lv_pmos w=32u l=1u ng=16
 
 * NMOS cascodes
 * wide, so their low Vgs leaves the sinks room under a vcn that still fits 0.35 V output
@@ -82,7 +84,7 @@ xm_rep_tail rep_t IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xm_rep_in_p rep_f INP rep_t VSS sg13_lv_nmos w=1u l=1u ng=1
 xm_rep_in_n rep_f INN rep_t VSS sg13_lv_nmos w=1u l=1u ng=1
 xm_rep_src rep_f vbp VDDA VDDA sg13_lv_pmos w=12u l=2u ng=6
-xm_rep_cp VBC vcp rep_f VDDA sg13_lv_pmos w=4u l=1u ng=2
+xm_rep_cp VBC vcp rep_f VDDA sg13_lv_pmos w=16u l=1u ng=8
 xm_rep_cn VBC vcn rep_s VSS sg13_lv_nmos w=16u l=1u ng=8
 xm_rep_snk rep_s VBC VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 

@@ -141,12 +141,4 @@ xm_rbp_n VCM RST bp VSS sg13_lv_nmos w=0.3u l=0.13u
 xm_rbp_p VCM RSTB bp VDDA sg13_lv_pmos w=0.6u l=0.13u
 xm_rbn_n VCM RST bn VSS sg13_lv_nmos w=0.3u l=0.13u
 xm_rbn_p VCM RSTB bn VDDA sg13_lv_pmos w=0.6u l=0.13u
-
-* wire loads: bottom plates about 8 um of Metal5 skirt a unit, top plates the array's comb
-xcp_bp bp VSS cparasitic c=8f
-xcp_bn bn VSS cparasitic c=8f
-xcp_tp tp VSS cparasitic c=4f
-xcp_tn tn VSS cparasitic c=4f
-xcp_vgp VGP VSS cparasitic c=6f
-xcp_vgn VGN VSS cparasitic c=6f
 .ends sc1

@@ -1,0 +1,244 @@
+# First integrator layout: ota1, cmfb and sc1 from IHP's PCells, written to build/gds.
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+
+from draw import Cap, Cell, Mos, place_row, place_slots  # noqa: E402
+
+OUT = os.path.join(os.getcwd(), "build", "gds")
+
+
+def gate(name, a, b, on, off, wn=0.3, wp=0.6):
+    """A transmission gate as the schematic writes it: NMOS name_n and PMOS name_p from a to b."""
+    return (Mos(f"{name}_n", "n", a, on, b, wn, 0.13), Mos(f"{name}_p", "p", a, off, b, wp, 0.13))
+
+
+def cmfb(layout):
+    # p side left, n side mirrored on the right, the CMC reset in the middle
+    slots = [
+        gate("p1_op", "OUTP", "crp_o", "P1", "P1B"),
+        gate("p2_op", "VCM", "crp_o", "P2", "P2B"),
+        gate("rst_op", "VCM", "crp_o", "RST", "RSTB"),
+        gate("p1_cp", "CMC", "crp_c", "P1", "P1B"),
+        gate("p2_cp", "VBC", "crp_c", "P2", "P2B"),
+        gate("rst_cp", "VBC", "crp_c", "RST", "RSTB"),
+        gate("rst_cmc", "CMC", "VBC", "RST", "RSTB"),
+        gate("rst_cn", "VBC", "crn_c", "RST", "RSTB"),
+        gate("p2_cn", "VBC", "crn_c", "P2", "P2B"),
+        gate("p1_cn", "CMC", "crn_c", "P1", "P1B"),
+        gate("rst_on", "VCM", "crn_o", "RST", "RSTB"),
+        gate("p2_on", "VCM", "crn_o", "P2", "P2B"),
+        gate("p1_on", "OUTN", "crn_o", "P1", "P1B"),
+    ]
+    width = place_slots(slots, 0.0)
+
+    # Cc 100 fF and Cr 50 fF, top plate first as in the schematic
+    caps = [
+        Cap("c_cc_p", "OUTP", "CMC", 8.165),
+        Cap("c_cr_p", "crp_o", "crp_c", 5.774),
+        Cap("c_cr_n", "crn_o", "crn_c", 5.774),
+        Cap("c_cc_n", "OUTN", "CMC", 8.165),
+    ]
+    row = sum(cap.w for cap in caps) + 1.6 * (len(caps) - 1)
+    ports = "VDDA VSS OUTP OUTN CMC VCM VBC P1 P1B P2 P2B RST RSTB".split()
+    cell = Cell(layout, "cmfb", [n for n, _p in slots], [p for _n, p in slots], caps, ports)
+    return cell.build(cap_x0=(width - row) / 2).builder.cell
+
+
+# sc1's capacitor array, top row first: Cs1 (S for the p side, s for the n side) interleaved in the
+# middle of Ci1 (I, i), common centroid, inside one ring of dummies (D)
+ARRAY = [
+    "DDDDDDDDDDDD",
+    "DIiIiIiIiIiD",
+    "DiIiIiIiIiID",
+    "DIiIsSsSiIiD",
+    "DiIiSsSsIiID",
+    "DIiIsSsSiIiD",
+    "DiIiSsSsIiID",
+    "DIiIiIiIiIiD",
+    "DiIiIiIiIiID",
+    "DDDDDDDDDDDD",
+]
+
+# (top plate, bottom plate) of each kind of unit; a dummy has both plates on VSS
+UNIT = {"S": ("tp", "bp"), "s": ("tn", "bn"), "I": ("VGN", "OUTP"), "i": ("VGP", "OUTN"), "D": ("VSS", "VSS")}
+
+# the Metal4 tracks under every column, the p side mirrored by the n side. During the transfer tp
+# joins VGN, so VSS shields keep that node's tracks off bp (a parasitic Cs1) and OUTP (a parasitic
+# Ci1); beside each other, the first layout put about 170 fF across each Ci1.
+COLUMN_NETS = ["OUTP", "bp", "VSS", "VGN", "tp", "VSS", "tn", "VGP", "VSS", "bn", "OUTN"]
+
+
+def sc1(layout):
+    # p side left, n side mirrored on the right
+    slots = [
+        gate("in_p", "INP", "bp", "P1", "P1B", 1.0, 2.0),
+        gate("dpp", "VREFP", "bp", "DP", "DPB", 0.3, 2.0),
+        gate("dnp", "VREFN", "bp", "DN", "DNB", 1.0, 0.6),
+        gate("rbp", "VCM", "bp", "RST", "RSTB"),
+        gate("tv_p", "VCM", "tp", "P1E", "P1EB"),
+        gate("tg_p", "VGN", "tp", "P2E", "P2EB"),
+        gate("rtp", "VCM", "tp", "RST", "RSTB"),
+        gate("rgn", "VCM", "VGN", "RST", "RSTB"),
+        gate("rop", "VCM", "OUTP", "RST", "RSTB", 0.5, 1.0),
+        gate("ron", "VCM", "OUTN", "RST", "RSTB", 0.5, 1.0),
+        gate("rgp", "VCM", "VGP", "RST", "RSTB"),
+        gate("rtn", "VCM", "tn", "RST", "RSTB"),
+        gate("tg_n", "VGP", "tn", "P2E", "P2EB"),
+        gate("tv_n", "VCM", "tn", "P1E", "P1EB"),
+        gate("rbn", "VCM", "bn", "RST", "RSTB"),
+        gate("dnn", "VREFP", "bn", "DN", "DNB", 0.3, 2.0),
+        gate("dpn", "VREFN", "bn", "DP", "DPB", 1.0, 0.6),
+        gate("in_n", "INN", "bn", "P1", "P1B", 1.0, 2.0),
+    ]
+
+    # 62.5 fF units, one cap_cmim each; a column lists its units bottom to top
+    columns = []
+    for c in range(len(ARRAY[0])):
+        units = []
+        for r in reversed(range(len(ARRAY))):
+            top, bottom = UNIT[ARRAY[r][c]]
+            units.append(Cap(f"c_{r}_{c}", top, bottom, 6.4))
+        columns.append((units, COLUMN_NETS))
+    array_width = len(ARRAY[0]) * 6.4 + (len(ARRAY[0]) - 1) * 1.6
+
+    width = place_slots(slots, 0.0)
+    for slot in slots:
+        for device in slot:
+            device.x += round((array_width - width) / 2, 2)
+    ports = ("VDDA VSS INP INN VREFP VREFN VCM VGP VGN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB "
+             "DP DPB DN DNB RST RSTB").split()
+    caps = [cap for units, _nets in columns for cap in units]
+    cell = Cell(layout, "sc1", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns)
+    return cell.build(cap_gap=1.6).builder.cell
+
+
+def ota1(layout):
+    def n(name, d, g, s, w, l, ng=1):
+        return Mos(name, "n", d, g, s, w, l, ng)
+
+    def p(name, d, g, s, w, l, ng=1):
+        return Mos(name, "p", d, g, s, w, l, ng)
+
+    # input pair: each side as four PCells of two 5 um fingers, ABBAABBA between dummies
+    pair = [n("in_dummy_l", "VSS", "VSS", "VSS", 5, 1)]
+    for k, side in enumerate("abbaabba"):
+        drain, gate_net = ("fa", "ga") if side == "a" else ("fb", "gb")
+        pair.append(n(f"in_{side}{k}", drain, gate_net, "tail", 10, 1, 2))
+    pair.append(n("in_dummy_r", "VSS", "VSS", "VSS", 5, 1))
+
+    nmos = [
+        n("en_inv", "enb", "EN", "VSS", 0.3, 0.13),
+        n("en_buf", "en_a", "enb", "VSS", 0.3, 0.13),
+        n("pd_ib", "IB", "enb", "VSS", 0.3, 0.13),
+        n("pd_vbc", "VBC", "enb", "VSS", 0.3, 0.13),
+        n("ib_dio", "IB", "IB", "VSS", 2, 2, 2),
+        n("vbp_mir", "vbp", "IB", "VSS", 2, 2, 2),
+        n("vcp_mir", "vcp", "IB", "VSS", 1, 2),
+        n("rep_tail", "rep_t", "IB", "VSS", 1, 2),
+        n("rep_in_a", "rep_f", "ga", "rep_t", 2.857, 1),
+        n("rep_in_b", "rep_f", "gb", "rep_t", 2.857, 1),
+        n("rep_snk", "VBC", "VBC", "VSS", 4, 2, 2),
+        n("pd_fa", "fa", "enb", "VSS", 0.3, 0.13),
+        n("pd_bna", "bna", "enb", "VSS", 0.3, 0.13),
+        n("bst_a", "bna", "ta", "VSS", 1.5, 2),
+        n("snk_a", "na", "CMC", "VSS", 28, 2, 14),
+        n("chn_a_a", "na", "CHA", "ta", 2, 0.13),
+        n("chn_b_b", "nb", "CHB", "ta", 2, 0.13),
+        n("nc_a", "OUTN", "bna", "ta", 32, 0.5, 8),
+        # input chopper, the ga pair mirrored by the gb pair around the input pair
+        n("chi_a_pa", "INP", "CHA", "ga", 0.5, 0.13),
+        n("chi_b_na", "INN", "CHB", "ga", 0.5, 0.13),
+        *pair,
+        n("chi_b_pb", "INP", "CHB", "gb", 0.5, 0.13),
+        n("chi_a_nb", "INN", "CHA", "gb", 0.5, 0.13),
+        n("nc_b", "OUTP", "bnb", "tb", 32, 0.5, 8),
+        n("chn_a_b", "nb", "CHA", "tb", 2, 0.13),
+        n("chn_b_a", "na", "CHB", "tb", 2, 0.13),
+        n("snk_b", "nb", "CMC", "VSS", 28, 2, 14),
+        n("bst_b", "bnb", "tb", "VSS", 1.5, 2),
+        n("pd_bnb", "bnb", "enb", "VSS", 0.3, 0.13),
+        n("pd_fb", "fb", "enb", "VSS", 0.3, 0.13),
+        n("tail", "tail", "IB", "VSS", 14, 2, 14),
+    ]
+    pmos = [
+        p("en_inv", "enb", "EN", "VDDA", 0.6, 0.13),
+        p("en_buf", "en_a", "enb", "VDDA", 0.6, 0.13),
+        p("pd_vbp", "vbp", "en_a", "VDDA", 0.3, 0.13),
+        p("pd_vcp", "vcp", "en_a", "VDDA", 0.3, 0.13),
+        p("vbp_dio", "vbp", "vbp", "VDDA", 8, 2, 2),
+        p("vcp_dio", "vcp", "vcp", "VDDA", 0.22, 1),
+        p("rep_src", "rep_f", "vbp", "VDDA", 9.143, 2, 2),
+        p("rep_pc", "VBC", "vcp", "rep_f", 13.714, 1, 2),
+        p("bst_ld_a", "bna", "vbp", "VDDA", 4, 2),
+        p("src_a", "fa", "vbp", "VDDA", 64, 2, 16),
+        p("chp_a_a", "fa", "CHAB", "sa", 4, 0.13),
+        p("chp_b_b", "fb", "CHBB", "sa", 4, 0.13),
+        p("pc_a", "OUTN", "vcp", "sa", 96, 1, 16),
+        # input chopper PMOS, mirrored as the NMOS
+        p("chi_a_pa", "INP", "CHAB", "ga", 8, 0.13, 2),
+        p("chi_b_na", "INN", "CHBB", "ga", 8, 0.13, 2),
+        p("chi_b_pb", "INP", "CHBB", "gb", 8, 0.13, 2),
+        p("chi_a_nb", "INN", "CHAB", "gb", 8, 0.13, 2),
+        p("pc_b", "OUTP", "vcp", "sb", 96, 1, 16),
+        p("chp_b_a", "fa", "CHBB", "sb", 4, 0.13),
+        p("chp_a_b", "fb", "CHAB", "sb", 4, 0.13),
+        p("src_b", "fb", "vbp", "VDDA", 64, 2, 16),
+        p("bst_ld_b", "bnb", "vbp", "VDDA", 4, 2),
+    ]
+    place_row(nmos, 0.0)
+    place_row(pmos, 0.0)
+
+    caps = [
+        Cap("c_vbp", "VDDA", "vbp", 8.2),
+        Cap("c_vcp", "VDDA", "vcp", 8.2),
+        Cap("c_vbc", "VBC", "VSS", 11.5),
+        Cap("c_comp_p", "OUTP", "OUTN", 10),
+        Cap("c_comp_n", "OUTN", "OUTP", 10),
+    ]
+    ports = "VDDA VSS EN IB INP INN OUTP OUTN CMC VBC CHA CHAB CHB CHBB".split()
+    cell = Cell(layout, "ota1", nmos, pmos, caps, ports)
+    return cell.build(cap_gap=1.8).builder.cell
+
+
+BUILDERS = {"cmfb": cmfb, "sc1": sc1, "ota1": ota1}
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def write(layout, cell, path):
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for name, builder in BUILDERS.items():
+        layout = new_layout()
+        write(layout, builder(layout), os.path.join(OUT, f"{name}.gds"))
+
+    # the three side by side, for the picture
+    layout = new_layout()
+    core = layout.create_cell("int1_core")
+    x = 0.0
+    for name, builder in BUILDERS.items():
+        cell = builder(layout)
+        box = cell.dbbox()
+        core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 10.0
+    write(layout, core, os.path.join(OUT, "int1_core.gds"))
+
+
+main()
