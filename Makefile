@@ -6,6 +6,7 @@
 #                   then the pending list
 #   make loop       the loop equations' report (tools/loop.py)
 #   make bench B=x  one bench at one corner (C, default tt) while working
+#   make plots      the committed pictures (doc/int1_layout.png)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -13,7 +14,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean gds
+.PHONY: all run test unit lint loop bench signoff clean gds plots
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -25,6 +26,10 @@ gds:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+
+# the committed pictures, made outside CI
+plots: gds
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/int1_core.gds doc/int1_layout.png 1200
 
 # the wake bench's clock
 build/clock.inc: tools/clock.py

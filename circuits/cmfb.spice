@@ -1,22 +1,5 @@
-* cmfb: switched-capacitor common-mode feedback for a fully differential integrator OTA
-* (used as it is by int1 (ota1) and int2 (ota2)).
-* Supply 1.14-1.26 V (VDDA, TG bulks only). Static current: none (capacitors and TGs).
-* Cc (100 fF) from each output to CMC averages the outputs onto CMC; each refresh cap Cr
-* (50 fF) takes the charge (VCM - VBC) in P2 and shares it with Cc in P1, so in steady state
-* Cc holds VCM - VBC and the output CM sits at VCM when CMC sits at the OTA's replica level VBC.
-* Figures: CM loop phase margin from int1_loop (schematic, int1_loop at tt/ss_cold/ff_hot,
-* see the bench's pm_cm_deg); output CM within 10 mV of VCM checked there.
-*
-* Phases: outputs connect to Cr in P1, the integrator's hold phase, so the Cr charge
-* sharing does not load the OTA during the P2 charge transfer (settling phase).
-* Reset and power-down (RST high): CMC is tied to VBC, so Cc is charged to (outputs - VBC)
-* = (VCM - VBC) while the outputs are held at VCM by the integrator reset; the CM loop wakes
-* settled. The refresh caps are tied to (VCM, VBC) through RST TGs in parallel to the P2 TGs,
-* so no plate floats when the clock generator holds all phases open (power-down).
-* No VDDA-to-VSS path: the cell has capacitors and switches only.
-* Ripple: each P1 shares Cr with Cc; with Cr/Cc = 1/2 the CM error shrinks by 2/3 a clock
-* (time constant about 2.5 clocks of the CM refresh, a small step at the CMC node each P1).
-*
+* cmfb: switched-capacitor common-mode feedback of the integrator OTAs
+
 .subckt cmfb VDDA VSS OUTP OUTN CMC VCM VBC P1 P1B P2 P2B RST RSTB
 * --- main caps Cc: output to CMC (100 fF each, 8.165 um square cap_cmim, 1.5 fF/um^2);
 *     2 x 100 fF against about 50 fF of OTA CMC gate load keeps the CM loop gain near 0.8

@@ -1,26 +1,4 @@
-* quant: 1-bit quantizer: StrongARM comparator (VDDA), SR latch and DAC select gates (VDDD),
-* output buffer. VDDA and VDDD 1.14-1.26 V each, 0-85 C.
-* D = 1 when SP > SN at CMPCLK rise; OUT = D. DP = P2.Q.!QB and DN = P2.QB.!Q (with complements)
-* select the DAC references of int1's Cs1 bottom plates.
-* Static current: none in reset (CMPCLK low: tail off) nor after a decision (latch regenerated to
-* the rails); only leakage. See FIGURES below for the measured figures.
-*
-* StrongARM: input pair xm_in_p (SP) / xm_in_n (SN) on the clocked tail xm_tail; cross-coupled
-*   latch xm_ln_p/xm_ln_n (NMOS) and xm_lp_p/xm_lp_n (PMOS); four reset PMOS precharge the outputs
-*   (op, on) and the pair's drains (dip, din) to VDDA while CMPCLK is low (not named dp/dn:
-*   SPICE names are case-blind and DP, DN are ports). SP > SN discharges dip
-*   first, so op falls: op low = D 1.
-* Output inverters on VDDA load op and on equally (symmetry) and give S = !op, R = !on.
-* SR latch: NOR pair on VDDD, holds D while the comparator resets (S = R = 0). Q = NOR(R, QB):
-*   Q can be high only while QB is low, so Q and !QB are the same signal and both outputs can
-*   never be high together; they are both low only for one gate delay while the latch flips.
-*   Hence DP = P2.Q (= P2.Q.!QB) and DN = P2.QB (= P2.QB.!Q), as NANDs on P2: DP and DN are never
-*   high together, also while the comparator resets (the latch holds) and while it flips.
-* CMPCLK enters through two inverters on VDDA (local buffer of a VDDD-level input).
-* Layout hints: input pair common-centroid, latch and reset devices mirrored about the axis,
-*   op/on and dip/din routed symmetric; SP/SN shielded.
-*
-* Devices: 45 MOS.
+* quant: StrongARM comparator, SR latch and DAC select of the 1-bit quantizer
 
 .subckt quant VDDA VDDD VSS SP SN CMPCLK P2 P2B OUT DP DPB DN DNB
 
@@ -64,6 +42,8 @@ xm_qb_na qb sset VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xm_qb_nb qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * ---- DAC select: sel_p = NAND(P2, Q), DP = !dp_n, DPB = !DP; likewise DN from QB ----
+* Q is high only while QB is low (NOR latch), so DP and DN are never high together, also while
+* the comparator resets and while the latch flips.
 xm_sp_pa sel_p P2 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 xm_sp_pb sel_p q VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 xm_sp_na sel_p P2 sp_m VSS sg13_lv_nmos w=0.5u l=0.13u

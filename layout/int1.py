@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 
-from draw import Cap, Cell, Mos, place_row, place_slots  # noqa: E402
+from draw import Cap, MirrorCell, Mos, place_row, place_slots, snap  # noqa: E402
 
 OUT = os.path.join(os.getcwd(), "build", "gds")
 
@@ -15,6 +15,29 @@ OUT = os.path.join(os.getcwd(), "build", "gds")
 def gate(name, a, b, on, off, wn=0.3, wp=0.6):
     """A transmission gate as the schematic writes it: NMOS name_n and PMOS name_p from a to b."""
     return (Mos(f"{name}_n", "n", a, on, b, wn, 0.13), Mos(f"{name}_p", "p", a, off, b, wp, 0.13))
+
+
+def place_mirror(devices, axis, gap=0.6):
+    """A row that is its own mirror image, centred on axis; the middle gap takes up half a grid step."""
+    width = sum(device.width for device in devices) + gap * (len(devices) - 1)
+    extra = 0.0 if abs(snap(axis - width / 2) - (axis - width / 2)) < 1e-6 else 0.005
+    x = snap(axis - (width + extra) / 2)
+    for k, device in enumerate(devices):
+        device.x = x
+        x += device.width + gap + (extra if k == len(devices) // 2 - 1 else 0.0)
+
+
+def mirror_columns(left, axis, gap):
+    """Capacitor columns (caps, nets) from the axis outwards on the left, and their images."""
+    columns = []
+    x = axis - gap / 2
+    for caps, nets, image_caps, image_nets in left:
+        width = max(cap.w for cap in caps)
+        x -= width
+        columns.append((caps, nets, snap(x)))
+        columns.append((image_caps, image_nets, snap(2 * axis - x - width)))
+        x -= gap
+    return columns
 
 
 def cmfb(layout):
@@ -35,18 +58,24 @@ def cmfb(layout):
         gate("p1_on", "OUTN", "crn_o", "P1", "P1B"),
     ]
     width = place_slots(slots, 0.0)
+    axis = width / 2
 
-    # Cc 100 fF and Cr 50 fF, top plate first as in the schematic
+    # Cc 100 fF and Cr 50 fF, top plate first as in the schematic; the n side's tracks mirrored
     caps = [
         Cap("c_cc_p", "OUTP", "CMC", 8.165),
         Cap("c_cr_p", "crp_o", "crp_c", 5.774),
         Cap("c_cr_n", "crn_o", "crn_c", 5.774),
         Cap("c_cc_n", "OUTN", "CMC", 8.165),
     ]
-    row = sum(cap.w for cap in caps) + 1.6 * (len(caps) - 1)
+    columns = mirror_columns([
+        ([caps[1]], ["crp_c", "crp_o"], [caps[2]], ["crn_o", "crn_c"]),
+        ([caps[0]], ["CMC", "OUTP"], [caps[3]], ["OUTN", "CMC"]),
+    ], axis, 1.6)
     ports = "VDDA VSS OUTP OUTN CMC VCM VBC P1 P1B P2 P2B RST RSTB".split()
-    cell = Cell(layout, "cmfb", [n for n, _p in slots], [p for _n, p in slots], caps, ports)
-    return cell.build(cap_x0=(width - row) / 2).builder.cell
+    pairs = [("OUTP", "OUTN"), ("crp_o", "crn_o"), ("crp_c", "crn_c")]
+    cell = MirrorCell(layout, "cmfb", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns,
+                      pairs, axis)
+    return cell.build().builder.cell
 
 
 # sc1's capacitor array, top row first: Cs1 (S for the p side, s for the n side) interleaved in the
@@ -74,25 +103,26 @@ COLUMN_NETS = ["OUTP", "bp", "VSS", "VGN", "tp", "VSS", "tn", "VGP", "VSS", "bn"
 
 
 def sc1(layout):
-    # p side left, n side mirrored on the right
+    # p side left, n side mirrored on the right; tg and rg side by side, so that the virtual
+    # ground's tracks pass no other column
     slots = [
         gate("in_p", "INP", "bp", "P1", "P1B", 1.0, 2.0),
         gate("dpp", "VREFP", "bp", "DP", "DPB", 0.3, 2.0),
         gate("dnp", "VREFN", "bp", "DN", "DNB", 1.0, 0.6),
         gate("rbp", "VCM", "bp", "RST", "RSTB"),
         gate("tv_p", "VCM", "tp", "P1E", "P1EB"),
-        gate("tg_p", "VGN", "tp", "P2E", "P2EB"),
         gate("rtp", "VCM", "tp", "RST", "RSTB"),
+        gate("tg_p", "VGN", "tp", "P2E", "P2EB"),
         gate("rgn", "VCM", "VGN", "RST", "RSTB"),
-        gate("rop", "VCM", "OUTP", "RST", "RSTB", 0.5, 1.0),
-        gate("ron", "VCM", "OUTN", "RST", "RSTB", 0.5, 1.0),
+        gate("rop", "OUTP", "VCM", "RST", "RSTB", 0.5, 1.0),
+        gate("ron", "OUTN", "VCM", "RST", "RSTB", 0.5, 1.0),
         gate("rgp", "VCM", "VGP", "RST", "RSTB"),
-        gate("rtn", "VCM", "tn", "RST", "RSTB"),
         gate("tg_n", "VGP", "tn", "P2E", "P2EB"),
+        gate("rtn", "VCM", "tn", "RST", "RSTB"),
         gate("tv_n", "VCM", "tn", "P1E", "P1EB"),
         gate("rbn", "VCM", "bn", "RST", "RSTB"),
-        gate("dnn", "VREFP", "bn", "DN", "DNB", 0.3, 2.0),
         gate("dpn", "VREFN", "bn", "DP", "DPB", 1.0, 0.6),
+        gate("dnn", "VREFP", "bn", "DN", "DNB", 0.3, 2.0),
         gate("in_n", "INN", "bn", "P1", "P1B", 1.0, 2.0),
     ]
 
@@ -103,18 +133,20 @@ def sc1(layout):
         for r in reversed(range(len(ARRAY))):
             top, bottom = UNIT[ARRAY[r][c]]
             units.append(Cap(f"c_{r}_{c}", top, bottom, 6.4))
-        columns.append((units, COLUMN_NETS))
-    array_width = len(ARRAY[0]) * 6.4 + (len(ARRAY[0]) - 1) * 1.6
+        columns.append((units, COLUMN_NETS, c * (6.4 + 1.6)))
+    axis = (len(ARRAY[0]) * 6.4 + (len(ARRAY[0]) - 1) * 1.6) / 2
 
-    width = place_slots(slots, 0.0)
-    for slot in slots:
-        for device in slot:
-            device.x += round((array_width - width) / 2, 2)
+    place_mirror([n for n, _p in slots], axis)
+    place_mirror([p for _n, p in slots], axis)
     ports = ("VDDA VSS INP INN VREFP VREFN VCM VGP VGN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB "
              "DP DPB DN DNB RST RSTB").split()
-    caps = [cap for units, _nets in columns for cap in units]
-    cell = Cell(layout, "sc1", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns)
-    return cell.build(cap_gap=1.6).builder.cell
+    caps = [cap for units, _nets, _x in columns for cap in units]
+    pairs = [("INP", "INN"), ("bp", "bn"), ("tp", "tn"), ("VGN", "VGP"), ("OUTP", "OUTN"), ("DP", "DN"),
+             ("DPB", "DNB")]
+    order = {"M": ["*", "VGN"], "A": ["VDDA", "*", "VGN", "tp", "bp", "OUTP", "VSS"]}
+    cell = MirrorCell(layout, "sc1", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns,
+                      pairs, axis, order, shielded=["VGN", "tp"])
+    return cell.build().builder.cell
 
 
 def ota1(layout):
@@ -124,14 +156,8 @@ def ota1(layout):
     def p(name, d, g, s, w, l, ng=1):
         return Mos(name, "p", d, g, s, w, l, ng)
 
-    # input pair: each side as four PCells of two 5 um fingers, ABBAABBA between dummies
-    pair = [n("in_dummy_l", "VSS", "VSS", "VSS", 5, 1)]
-    for k, side in enumerate("abbaabba"):
-        drain, gate_net = ("fa", "ga") if side == "a" else ("fb", "gb")
-        pair.append(n(f"in_{side}{k}", drain, gate_net, "tail", 10, 1, 2))
-    pair.append(n("in_dummy_r", "VSS", "VSS", "VSS", 5, 1))
-
-    nmos = [
+    # bias, at the left of the mirrored core
+    bias_n = [
         n("en_inv", "enb", "EN", "VSS", 0.3, 0.13),
         n("en_buf", "en_a", "enb", "VSS", 0.3, 0.13),
         n("pd_ib", "IB", "enb", "VSS", 0.3, 0.13),
@@ -140,32 +166,9 @@ def ota1(layout):
         n("vbp_mir", "vbp", "IB", "VSS", 2, 2, 2),
         n("vcp_mir", "vcp", "IB", "VSS", 1, 2),
         n("rep_tail", "rep_t", "IB", "VSS", 1, 2),
-        n("rep_in_a", "rep_f", "ga", "rep_t", 2.857, 1),
-        n("rep_in_b", "rep_f", "gb", "rep_t", 2.857, 1),
         n("rep_snk", "VBC", "VBC", "VSS", 4, 2, 2),
-        n("pd_fa", "fa", "enb", "VSS", 0.3, 0.13),
-        n("pd_bna", "bna", "enb", "VSS", 0.3, 0.13),
-        n("bst_a", "bna", "ta", "VSS", 1.5, 2),
-        n("snk_a", "na", "CMC", "VSS", 28, 2, 14),
-        n("chn_a_a", "na", "CHA", "ta", 2, 0.13),
-        n("chn_b_b", "nb", "CHB", "ta", 2, 0.13),
-        n("nc_a", "OUTN", "bna", "ta", 32, 0.5, 8),
-        # input chopper, the ga pair mirrored by the gb pair around the input pair
-        n("chi_a_pa", "INP", "CHA", "ga", 0.5, 0.13),
-        n("chi_b_na", "INN", "CHB", "ga", 0.5, 0.13),
-        *pair,
-        n("chi_b_pb", "INP", "CHB", "gb", 0.5, 0.13),
-        n("chi_a_nb", "INN", "CHA", "gb", 0.5, 0.13),
-        n("nc_b", "OUTP", "bnb", "tb", 32, 0.5, 8),
-        n("chn_a_b", "nb", "CHA", "tb", 2, 0.13),
-        n("chn_b_a", "na", "CHB", "tb", 2, 0.13),
-        n("snk_b", "nb", "CMC", "VSS", 28, 2, 14),
-        n("bst_b", "bnb", "tb", "VSS", 1.5, 2),
-        n("pd_bnb", "bnb", "enb", "VSS", 0.3, 0.13),
-        n("pd_fb", "fb", "enb", "VSS", 0.3, 0.13),
-        n("tail", "tail", "IB", "VSS", 14, 2, 14),
     ]
-    pmos = [
+    bias_p = [
         p("en_inv", "enb", "EN", "VDDA", 0.6, 0.13),
         p("en_buf", "en_a", "enb", "VDDA", 0.6, 0.13),
         p("pd_vbp", "vbp", "en_a", "VDDA", 0.3, 0.13),
@@ -174,12 +177,48 @@ def ota1(layout):
         p("vcp_dio", "vcp", "vcp", "VDDA", 0.22, 1),
         p("rep_src", "rep_f", "vbp", "VDDA", 9.143, 2, 2),
         p("rep_pc", "VBC", "vcp", "rep_f", 13.714, 1, 2),
+    ]
+
+    # input pair: each side as four PCells of two 5 um fingers between dummies, ABBA BAAB so that
+    # the b side is the mirror image of the a side and both have their centroid on the axis
+    pair = [n("in_dummy_l", "VSS", "VSS", "VSS", 5, 1)]
+    for k, side in enumerate("abbabaab"):
+        drain, gate_net = ("fa", "ga") if side == "a" else ("fb", "gb")
+        pair.append(n(f"in_{side}{k}", drain, gate_net, "tail", 10, 1, 2))
+    pair.append(n("in_dummy_r", "VSS", "VSS", "VSS", 5, 1))
+
+    # the tail in two halves at the ends; the choppers with ga and gb on the columns next to the pair
+    core_n = [
+        n("tail_l", "tail", "IB", "VSS", 7, 2, 7),
+        n("pd_fa", "fa", "enb", "VSS", 0.3, 0.13),
+        n("pd_bna", "bna", "enb", "VSS", 0.3, 0.13),
+        n("bst_a", "bna", "ta", "VSS", 1.5, 2),
+        n("snk_a", "na", "CMC", "VSS", 28, 2, 14),
+        n("chn_a_a", "na", "CHA", "ta", 2, 0.13),
+        n("chn_b_b", "nb", "CHB", "ta", 2, 0.13),
+        n("nc_a", "OUTN", "bna", "ta", 32, 0.5, 8),
+        n("chi_a_pa", "ga", "CHA", "INP", 0.5, 0.13),
+        n("chi_b_na", "ga", "CHB", "INN", 0.5, 0.13),
+        n("rep_in_a", "rep_f", "ga", "rep_t", 2.857, 1),
+        *pair,
+        n("rep_in_b", "rep_f", "gb", "rep_t", 2.857, 1),
+        n("chi_b_pb", "gb", "CHB", "INP", 0.5, 0.13),
+        n("chi_a_nb", "gb", "CHA", "INN", 0.5, 0.13),
+        n("nc_b", "OUTP", "bnb", "tb", 32, 0.5, 8),
+        n("chn_b_a", "na", "CHB", "tb", 2, 0.13),
+        n("chn_a_b", "nb", "CHA", "tb", 2, 0.13),
+        n("snk_b", "nb", "CMC", "VSS", 28, 2, 14),
+        n("bst_b", "bnb", "tb", "VSS", 1.5, 2),
+        n("pd_bnb", "bnb", "enb", "VSS", 0.3, 0.13),
+        n("pd_fb", "fb", "enb", "VSS", 0.3, 0.13),
+        n("tail_r", "tail", "IB", "VSS", 7, 2, 7),
+    ]
+    core_p = [
         p("bst_ld_a", "bna", "vbp", "VDDA", 4, 2),
         p("src_a", "fa", "vbp", "VDDA", 64, 2, 16),
         p("chp_a_a", "fa", "CHAB", "sa", 4, 0.13),
         p("chp_b_b", "fb", "CHBB", "sa", 4, 0.13),
         p("pc_a", "OUTN", "vcp", "sa", 96, 1, 16),
-        # input chopper PMOS, mirrored as the NMOS
         p("chi_a_pa", "INP", "CHAB", "ga", 8, 0.13, 2),
         p("chi_b_na", "INN", "CHBB", "ga", 8, 0.13, 2),
         p("chi_b_pb", "INP", "CHBB", "gb", 8, 0.13, 2),
@@ -190,9 +229,8 @@ def ota1(layout):
         p("src_b", "fb", "vbp", "VDDA", 64, 2, 16),
         p("bst_ld_b", "bnb", "vbp", "VDDA", 4, 2),
     ]
-    place_row(nmos, 0.0)
-    place_row(pmos, 0.0)
 
+    # bias caps above the bias devices, Cc on the axis
     caps = [
         Cap("c_vbp", "VDDA", "vbp", 8.2),
         Cap("c_vcp", "VDDA", "vcp", 8.2),
@@ -200,9 +238,26 @@ def ota1(layout):
         Cap("c_comp_p", "OUTP", "OUTN", 10),
         Cap("c_comp_n", "OUTN", "OUTP", 10),
     ]
+    bias_width = max(place_row(bias_n, 0.0), place_row(bias_p, 0.0), sum(cap.w + 1.8 for cap in caps[:3]))
+    half = max(sum(d.width + 0.6 for d in core) for core in (core_n, core_p)) / 2
+    axis = snap(bias_width + 1.0 + half)
+    place_mirror(core_n, axis)
+    place_mirror(core_p, axis)
+    columns = [([cap], [cap.bottom, cap.top], snap(k * (8.2 + 1.8))) for k, cap in enumerate(caps[:3])]
+    columns += mirror_columns([([caps[3]], ["OUTN", "OUTP"], [caps[4]], ["OUTN", "OUTP"])], axis, 1.8)
+
     ports = "VDDA VSS EN IB INP INN OUTP OUTN CMC VBC CHA CHAB CHB CHBB".split()
-    cell = Cell(layout, "ota1", nmos, pmos, caps, ports)
-    return cell.build(cap_gap=1.8).builder.cell
+    pairs = [("ga", "gb"), ("INP", "INN"), ("OUTN", "OUTP"), ("fa", "fb"), ("ta", "tb"), ("sa", "sb"),
+             ("na", "nb"), ("bna", "bnb")]
+    order = {
+        "B": ["VSS", "*", "ga"],
+        "M": ["VSS", "IB", "enb", "na", "ta", "bna", "rep_t", "tail", "fa", "*", "rep_f", "ga", "INP",
+              "OUTN", "sa", "VBC", "vbp", "vcp", "en_a", "VDDA"],
+        "A": ["VDDA", "*", "OUTN"],
+    }
+    cell = MirrorCell(layout, "ota1", bias_n + core_n, bias_p + core_p, caps, ports, columns, pairs, axis,
+                      order, shielded=["ga", "INP"])
+    return cell.build().builder.cell
 
 
 BUILDERS = {"cmfb": cmfb, "sc1": sc1, "ota1": ota1}

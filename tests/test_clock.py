@@ -40,6 +40,14 @@ class ClockTest(unittest.TestCase):
     def test_time_increases(self):
         self.assertTrue(np.all(np.diff(self.t) > 0))
 
+    def test_plain_rise_same_waveform(self):
+        pts = clock.points(6e-6, dense_rise=False)
+        t = np.array([p[0] for p in pts])
+        v = np.array([p[1] for p in pts])
+        self.assertLess(len(pts), len(self.t) * 0.6)
+        grid = np.arange(0, 6e-6, 0.05e-9)
+        self.assertLess(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid, self.t, self.v))), 1e-9)
+
     def test_file_and_bad_arguments(self):
         with tempfile.TemporaryDirectory() as d:
             out = Path(d) / "c.inc"

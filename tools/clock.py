@@ -19,14 +19,18 @@ RAMP = [i * 0.1e-9 for i in range(21)]
 AFTER = [0.5e-9, 1e-9, 1.5e-9, 2e-9] + [k * 1e-9 for k in range(8, 33)]
 
 
-def points(stop):
-    """(time, level from 0 to 1) pairs of the clock up to stop."""
+def points(stop, dense_rise=True):
+    """(time, level from 0 to 1) pairs of the clock up to stop; the rising edges get the dense
+    points only with dense_rise."""
     pts = [(0.0, 0.0)]
     k = 0
     while FIRST_RISE + k * PERIOD <= stop:
         rise = FIRST_RISE + k * PERIOD
-        pts += [(rise + r, r / EDGE) for r in RAMP]
-        pts += [(rise + EDGE + s, 1.0) for s in AFTER]
+        if dense_rise:
+            pts += [(rise + r, r / EDGE) for r in RAMP]
+            pts += [(rise + EDGE + s, 1.0) for s in AFTER]
+        else:
+            pts += [(rise, 0.0), (rise + EDGE, 1.0)]
         fall = rise + EDGE + HIGH
         pts += [(fall + r, 1.0 - r / EDGE) for r in RAMP]
         pts += [(fall + EDGE + s, 0.0) for s in AFTER]
@@ -34,8 +38,8 @@ def points(stop):
     return pts
 
 
-def write(stop, path):
-    pts = points(stop)
+def write(stop, path, dense_rise=True):
+    pts = points(stop, dense_rise)
     for (t0, _), (t1, _) in zip(pts, pts[1:]):
         if not t1 > t0:
             raise ValueError(f"clock points out of order at {t0}")
