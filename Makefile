@@ -7,6 +7,7 @@
 #   make loop       the loop equations' report (tools/loop.py)
 #   make bench B=x  one bench at one corner (C, default tt) while working
 #   make plots      the committed pictures (doc/int1_layout.png)
+#   make crossings  each block's bench at the crossings of the corners (doc/crossings.md)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -14,7 +15,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean gds plots
+.PHONY: all run test unit lint loop bench signoff clean gds plots crossings
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -26,6 +27,10 @@ gds:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+
+# the corners' crossings, outside CI (about an hour, two runs at a time; writes doc/crossings.md)
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 # the committed pictures, made outside CI
 plots: gds

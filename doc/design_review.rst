@@ -23,8 +23,8 @@ are in the README.
        gate and switch leakage) and fails its own checks when the DC point lies more than 2 mV
        from the transient, the output CM more than 10 mV from VCM, or a core device within
        50 mV of vdsat.
-     - ``int1_loop``, ``int2_loop``, ``ota1_noise``: run. int2 meets its rows at three corners;
-       int1 misses at ss_cold (open).
+     - ``int1_loop``, ``int2_loop``, ``ota1_noise``: run, every check passes at three corners
+       (int1 on its extracted cells). Closed.
    * - O2
      - int1_settle had no final value to settle to.
      - serious
@@ -34,30 +34,32 @@ are in the README.
      - The differential loop was only checked in P2; P1 (Ci1 alone) is the hardest state.
      - normal
      - Project row ``int1_pm_p1``.
-     - ``int1_loop`` prints pm_p1_deg: run, misses at ss_cold (open).
+     - ``int1_loop`` prints pm_p1_deg: run, met at three corners on the extracted cells. Closed.
    * - L1
      - A counted release can raise READY before a slow-corner bias has settled.
      - serious
      - Bias-good detector BOK in the bias cell; the sequencer starts counting at the
        synchronised BOK.
-     - ``wake`` prints ready_after_bias_us (project row ``ready_after_bias``): written, the
-       whole-circuit transient does not complete yet (open).
+     - ``wake`` prints ready_after_bias_us (project row ``ready_after_bias``): run, met at three
+       corners. Closed.
    * - L2
      - No power-on reset: the sequencer's flops start anywhere on a supply ramp.
      - serious
      - Every flop cleared while PD or not BOK.
-     - ``bias_start`` ramps the supply in 10 us and 10 ms: run, met. ``wake`` ramp case: open.
+     - ``bias_start`` ramps the supply in 10 us and 10 ms: run, met. ``wake`` ramp case: run, met.
+       Closed.
    * - L3
      - A PD pulse shorter than a clock is lost or leaves the sequence stale.
      - serious
      - Asynchronous clear of every flop by PD.
-     - ``bias_start`` 10 ns, 200 ns and 1 us pulses: run, met. ``wake`` and ``seq_tb``: open.
+     - ``bias_start`` 10 ns, 200 ns and 1 us pulses: run, met. ``wake`` 10 ns and 1 us pulses:
+       run, met. ``seq_tb`` at each clock phase: open (milestone three).
    * - L4
      - Power-down current read in a wrong state.
      - serious
      - ``wake`` averages VDDA over 8 clocks after 20 us of PD, checks a second window within
        5 % and known sequencer outputs (tools/wake_post.py, with tests).
-     - Open with the wake bench.
+     - ``wake``: run, pd_current met at ff_hot, stretch row too. Closed.
    * - L5
      - An input of 0.6 to 1.0 FS can drive the loop unstable with no recovery.
      - serious
@@ -73,41 +75,54 @@ are in the README.
      - Charge injection of the sampling switches is not chopped and becomes offset.
      - serious
      - Top-plate switches near minimum; offset budget 60 uV injection, 25 uV chopper residue.
-     - ``offset``: written; its transient does not complete yet, and partial runs read 100 to
-       180 uV following the chopper alignment (output chopper at floating nodes, being mended).
-       Open.
+     - ``offset``, 30 samples on the extracted int1: 83 and -82 uV with no mismatch in the two
+       chopper alignments, but 1043 uV as mean plus three sigma over mismatch. Open.
    * - B3
      - The whole-circuit dc bench may take 48 minutes a corner.
      - serious
      - Three inputs as single-thread runs side by side; time step free between edges.
-     - 20-clock timing in the README. The whole-circuit transient does not complete at the fast
-       settings yet (open).
+     - ``dc`` at tt in CI (gear steps, dense clock points, 1 fF on every node); ss_cold and
+       ff_hot cost 2.5 CPU-hours each and run outside CI. Open for those two corners.
    * - R1
      - OTA cascodes leave the PMOS sources short of headroom at ff 85 C 1.14 V; gain at the
        swing edge 55 and 45 dB (ota1), 50 and 42 dB (ota2).
      - serious
-     - ota2: wider sources and cascodes, short vcp diode (48.2 dB at the swing edge at
-       ff 85 C 1.14 V). ota1: open.
-     - Loop benches print ota_gain_swing_db. Open (milestone two).
+     - vcp from a narrow diode of the cascodes' length, so it follows their vdsat; wider sources
+       and cascodes; ota1's sink booster 1.5u/2u.
+     - Project rows ``int1_gain_swing``, ``int2_gain_swing`` and their ``_low_supply`` cases at
+       ff 85 C 1.14 V: met at three corners; the README gives the low-supply figures.
    * - R2
      - OTA1 folding sources below the tail at ss_cold.
      - serious
      - Tail 7 IB, sources 9 IB (1.29 times the tail by ratio).
-     - ``int1_settle`` at ss_cold: run, met.
+     - ``int1_settle`` at ss_cold: run, met. Closed.
    * - R3
      - CMFB reference VBC does not track the sinks: output CM misses VCM by up to 17.5 mV.
      - normal
      - VBC from half-circuit replicas in ota1 and ota2.
-     - Loop benches' 10 mV CM check: met for int2 at three corners; int1 misses at ss_cold
-       (-12.1 mV, open).
+     - Loop benches' 10 mV CM check: met at three corners for both (within 2 mV for int1,
+       8.2 mV for int2). Closed.
    * - R4
      - The chopper flop keeps its state through reset, so chopping may start in state B.
      - normal
      - clkgen clears the flop to state A while CHEN is low.
-     - ``offset`` start case (open with the offset bench).
+     - No bench checks the start state now: the offset bench drives the chopper lines itself.
+       Open.
    * - Case 1
      - The overload detector's K equal to a normal run length resets valid inputs near the
        stable limit (``tools/loop.py``: ``++-+++++++-`` at 0.7 FS from rest).
      - normal
      - K above the longest run within the stable range (14) with margin.
      - Known-answer test in ``tests/test_loop.py``; seq_tb check in milestone three (open).
+   * - Case 2
+     - The drawn int1 read 4 to 6 mV of offset: its routing coupled OUTN, IB and VBC onto one
+       input gate and not the other.
+     - serious
+     - Mirror-image halves with VSS shields between the input tracks and nets that swing.
+     - ``offset`` and the coupling of the extraction: 83 and -82 uV, as on the schematic within
+       26 uV. Closed.
+   * - Case 3
+     - The whole-circuit transient stops with "timestep too small" at a latch decision.
+     - serious
+     - 1 fF from every node (cshunt), dense time points along each clock edge, gear steps.
+     - ``wake`` at three corners and ``dc`` at tt: run. Closed.

@@ -2,6 +2,7 @@
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,17 @@ class DcTest(unittest.TestCase):
                 dc.read_wrdata(p, ["clk", "out", "int_rst"])
             with self.assertRaises(ValueError):
                 dc.read_wrdata(Path(d) / "missing.txt", ["clk"])
+
+    def test_corner_outside_ci_stops(self):
+        env = {"SIGNOFF_CORNER": "ss_cold"}
+        with unittest.mock.patch.dict(dc.os.environ, env, clear=True):
+            with self.assertRaises(SystemExit) as stop:
+                dc.run([0.1], 400, 1)
+        self.assertIn("not run at corner 'ss_cold'", str(stop.exception))
+        with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": "tt"}, clear=True):
+            with self.assertRaises(SystemExit) as stop:
+                dc.run([0.1], 400, 1)
+        self.assertIn("environment is incomplete", str(stop.exception))
 
     def test_tags(self):
         self.assertEqual(dc.tag(-0.4), "m0p40")

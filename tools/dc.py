@@ -16,7 +16,9 @@ agree_pct_fs, the model's agreement, which needs the model of milestone three.
     python3 tools/dc.py [--inputs -0.4,0.1,0.5] [--clocks 400]
 
 `make run` sets DSM_DC_INPUTS to one input for a quick look; signoff's dc bench leaves it unset
-and the three inputs of the specification are run.
+and the three inputs of the specification are run. The three runs cost about 2.5 CPU-hours a
+corner, so in CI the bench runs at tt alone and stops with an error at the other corners, whose
+row stays in signoff/pending; DSM_DC_ALL_CORNERS=1 runs it at any corner.
 """
 import argparse
 import os
@@ -39,11 +41,10 @@ T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
 
 
-# Damped trapezoidal steps with trtol 7 (xtrtol: XSPICE would force 1) and 1 TOhm from every node
-# to ground (about 1 pA/V, below the switches' junction leakage), with the wake bench's clock
-# (tools/clock.py, written into each run's folder). The run still stops within a few hundred
-# clocks (doc/failures.md), so the bench is not listed.
-OPTIONS = "method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"
+# Gear steps with the clock's dense time points (tools/clock.py, written into each run's folder),
+# 1 TOhm and 1 fF from every node to ground. Trapezoidal steps stopped on one run in three with
+# "timestep too small" at a latch decision; gear finished every run tried (doc/failures.md).
+OPTIONS = "method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15"
 
 
 def tag(u):
@@ -140,8 +141,15 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+CI_CORNERS = ("tt",)
+
+
 def run(inputs, clocks, minutes):
     env = os.environ
+    corner = env.get("SIGNOFF_CORNER", "")
+    if corner not in CI_CORNERS and env.get("DSM_DC_ALL_CORNERS") != "1":
+        raise SystemExit(f"dc: not run at corner {corner!r}: three 400-clock runs of the whole circuit "
+                         f"cost about 2.5 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
     try:
         top = Path(env["SIGNOFF_DIR"])
         header, netlist, vddd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDDD"])
@@ -204,7 +212,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--inputs", default=os.environ.get("DSM_DC_INPUTS", ",".join(str(u) for u in INPUTS)))
     ap.add_argument("--clocks", type=int, default=400)
-    ap.add_argument("--minutes", type=float, default=44)
+    ap.add_argument("--minutes", type=float, default=110)
     args = ap.parse_args(argv)
     try:
         inputs = [float(x) for x in args.inputs.split(",")]

@@ -35,6 +35,13 @@ from NaN. A run that finishes can therefore still carry a comparator decision th
 simulator flipped; the loop corrects such a flip, so the sinc2 mean is spoilt only by one near
 the end of the window.
 
+The fix that carried the whole macro through 400 clocks is ngspice's cshunt option, 1 fF from
+every node to ground: without it a 3-clock run at +0.1 FS stopped after 10 clocks, with it three
+inputs ran 98 clocks clean and then 400 clocks at tt and ff_hot. It is below the wiring load of
+any real net. Trapezoidal steps still stopped on 2 of 6 full-length runs with it (about one
+stop in 1,000 clocks, at a comparator decision or a clock edge), so the dc bench uses gear, which
+finished every run tried.
+
 Ruled out by runs: the co-simulated sequencer (runs fail with no XSPICE device), the chopper, the
 kit capacitor model, the linear solver, the Newton iteration limit, gmin, bypass, trapezoidal
 against gear at reltol 1e-3 to 3e-4, step ceilings of 10 to 50 ns, extra breakpoints after each
@@ -115,3 +122,40 @@ opposite sign in the two alignments, with no mismatch. Moving ota1's output chop
 floating outputs to the low-impedance cascode sources did not change it; it scales with the
 input pair's size, so it comes from the input side: the input chopper swaps the pair's gate
 charge, whose part toward the folding nodes follows x1. Not fixed yet.
+
+## ota1 and ota2 cascodes out of saturation at low supply
+
+At ff, 85 C and VDDA 1.14 V the PMOS cascodes ran in triode at a 0.25 V swing a side, because
+the 0.75u/8u vcp diode held vcp a fixed 0.69 V below VDDA and did not follow the devices' vdsat;
+at tt and ss_cold the NMOS cascodes ran out of room at 0.35 V output, because the sink booster's
+Vgs set the sinks' Vds near 0.3 V. vcp now comes from a narrow diode of the cascodes' length at
+high current density, the sources and cascodes are wider, and the booster is 1.5u/2u. Three
+attempts at ota1's ff 85 C 1.14 V case: 54.0, 59.7 and 45.4 dB at the swing edge on the
+schematic; 59.7 dB needed sources at vdsat with no margin, so the margin was kept.
+
+## Drawn integrator read 4 to 6 mV of offset
+
+The first drawn int1 read +4263 and -6317 uV in the two chopper alignments (schematic: 57 uV).
+The channel routing put ga next to OUTN (19 fF against 1.2 fF for gb to OUTP), gb next to VBC
+and ga next to IB (30 fF each), and the virtual grounds next to unequal bottom-plate tracks, so
+the swinging nets coupled unequal charge into the chopped inputs. Both halves of every cell are
+now drawn as mirror images with VSS shields between the input tracks and nets that swing; the
+worst p/n coupling difference fell to 0.01 fF in ota1 and the offset to 83 and -82 uV.
+
+## Layout rule slips of the first drawn cells
+
+The PMOS PCells' own pSD left notches between devices (pSD.b): one pSD now covers each row.
+Minimum fingers left Metal1 and Metal2 under minimum area (M1.d, M2.d): the pads were enlarged.
+The cmim PCell's TopMetal1 inset varies with size, so capacitors at the default gap broke TM1.b:
+the gap is now 1.8 um between small units and 3.7 um in the Cs1/Ci1 array. A gate bar rounded to
+the grid while the PCell truncated its finger left a 5 nm open gate: the script truncates too.
+
+## Offset over mismatch ten times the limit
+
+With its 30 mismatch samples the chopped first integrator reads |mean| + 3 sigma = 1043 uV on the
+extracted cells at tt, against 100 uV. Per sample, the two D-to-chopper alignments differ by a
+steady 115 uV (the systematic part, +-57 uV), while their common part, a true offset that the
+chopper should have removed, varies with sigma about 220 uV. A schematic run with the input
+chopper's PMOS cut from 8u to 2u (for diagnosis only) still read sigma 267 uV, so the input
+chopper's charge injection is not the main term. The unchopped switches of sc1 and the
+cascodes and boosters outside the output chopper are the next suspects. Not fixed yet.
