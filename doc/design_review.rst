@@ -124,5 +124,6 @@ are in the README.
    * - Case 3
      - The whole-circuit transient stops with "timestep too small" at a latch decision.
      - serious
-     - 1 fF from every node (cshunt), dense time points along each clock edge, gear steps.
+     - 1 fF from every node (cshunt) and dense time points along each clock edge; the dc bench
+       also uses gear steps.
      - ``wake`` at three corners and ``dc`` at tt: run. Closed.

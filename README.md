@@ -18,16 +18,20 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 ## State and results
 
-Milestone one (the whole modulator on transistors at typical) is in progress. Every leaf cell,
-the two integrator levels and the top level exist as first-cut transistors and simulate
-together, with the sequencer beside them in Icarus through d_cosim. The block benches and the
-whole-circuit wake bench run at three corners in CI. The dc bench (the bitstream mean over 400
-clocks) and the offset bench are written but not listed: their long transients still stop with
-"timestep too small" (doc/failures.md), so the main function is not yet shown on transistors.
-Everything open is in `signoff/pending`, with its reason.
+The whole modulator converts on transistors. Every leaf cell, the two integrator levels and the
+top level simulate together in ngspice with the sequencer beside them in Icarus (d_cosim), and
+the dc bench reads the bitstream mean within 0.01 %FS of the input at tt (`signoff sim`,
+2026-12-22, int1 extracted); CI runs it at tt. The first
+integrator (ota1, cmfb, sc1) and the bias are drawn by script (`layout/int1.py`,
+`layout/bias.py`), pass DRC and LVS in `signoff/int1.toml`, and ota1, cmfb and sc1 are simulated
+from their extraction in `signoff/dsm.toml`. Open: the offset over mismatch, the dc bench at
+ss_cold and ff_hot in CI, ota1's gain at the swing edge at ff 85 C with VDDA at 1.14 V, and the
+model, sequencer bench and flow of milestone three. Everything open is in `signoff/pending`,
+with its reason.
 
-Figures on the schematic from `signoff run signoff/dsm.toml` in CI (`bash .ci/run` on a clean
-clone, 2026-12-22, commit "Wake bench listed"):
+Figures of the last CI run whose table is recorded here (`bash .ci/run` on a clean clone,
+2026-12-22, commit "Wake bench listed", every cell from its schematic; the first integrator
+was drawn after it):
 
 | row | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -46,45 +50,57 @@ clone, 2026-12-22, commit "Wake bench listed"):
 | ready_after_bias, project (min 2 us) | ready_after_bias_us | 8.58 | 8.58 | 6.63 |
 | dc_typical, dc, offset, model and sequencer rows | | not measured | | |
 
-Outside CI, `python3 tools/dc.py` at tt (schematic, 2026-12-22, the settings now in the dc
-driver) carried two of the three inputs through 400 clocks after the reset release: -0.4 FS read
--0.40005 and +0.5 FS read +0.50005 as sinc2-weighted means (0.005 %FS each); the +0.1 FS run
-stopped at 21.5 us with "timestep too small".
-
 The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
-ngspice. Other figures of the same run: ota1's output CM within 0.83 mV of VCM and its gain at
-the 0.5 V differential swing edge 54.9 / 50.8 / 46.6 dB (int1_loop); READY falls 2.3 to 2.5 ns
-after PD rises. ota1_noise has no row and is not run by `signoff run`; `signoff sim` runs of it
-(schematic, an estimate from .noise) give an input-referred white density of 35.8 / 40.8 / 34.7
-nV/rtHz and chopped in-band noise of 7.7e-13 / 9.5e-13 / 7.7e-13 V^2 at tt / ss_cold / ff_hot.
+ngspice.
+
+dc outside CI (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss_cold`,
+2026-12-23, int1 extracted): -0.4, +0.1 and +0.5 FS read -0.40005, +0.10005 and +0.50005
+(0.005 %FS). ff_hot has not been run at this netlist.
+
+offset (`benches/offset.sp`, int1 extracted, tt): with no mismatch it reads 83 and -82 uV in the
+two D-to-chopper alignments (schematic: 57 and -57 uV); over its 30 mismatch samples the common
+part has a sigma of about 220 uV, so |mean| + 3 sigma is about 1 mV (doc/failures.md).
+
+The drawn cells (`signoff run signoff/int1.toml`, extracted): ota1 15737 um2, sc1 13812 um2,
+cmfb 1015 um2, bias 4651 um2, each with zero DRC errors and an LVS match; `signoff/dsm.toml`
+simulates ota1, cmfb and sc1 from their extraction and the bias from its schematic; int1_pm_drawn
+86.6 deg at tt (`signoff sim signoff/int1.toml int1_loop --corner tt`, 2026-12-22). The picture is `doc/int1_layout.png` (`make plots`).
+
+ota1_noise has no row and is not run by `signoff run`; a `signoff sim --schematic` run at tt
+(an estimate from .noise) gives an input-referred white density of 38.2 nV/rtHz, a flicker
+corner of 56 kHz and chopped in-band noise of 8.3e-13 V^2.
+
+Crossings of the corners (`make crossings`, outside CI, 2026-12-22) are recorded in
+`doc/crossings.md`: 34 of 36 runs completed; ota1's swing-edge gain at ff 85 C 1.14 V and the
+offset bench at ss 0 C miss.
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
 largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
-Simulation cost of the whole circuit (411 MOS in the project's cells and 26 in kit cells), at tt
-on one thread, from the transients run while building the whole-circuit benches: 1.9 to 2.5
-CPU-seconds a clock with damped trapezoidal steps, trtol 7 and a 50 ns step ceiling (about 125
-time points a clock); 4.6 s a clock with the trtol of 1 that XSPICE imposes by default (345
-points a clock); 3.9 s a clock with the same steps and a clock source carrying dense time points
-along and after each edge (about 540 points a clock), the setting of the wake bench, whose 123
-clocks complete at every corner; 6.4 to 8.2 s a clock with gear at reltol 1e-4 (540 points a
-clock). A time point costs about 7 to 13 ms of CPU. No setting tried has yet carried all three
-dc inputs through 400 clocks.
+Simulation cost of the whole circuit (415 MOS in the project's cells, ota1, cmfb and sc1 with their
+extracted wiring, and 26 in kit cells), at tt on one thread: the dc bench's setting (gear, reltol 1e-3, 1 fF
+from every node, the clock's dense time points along and after each edge) takes about 630 time
+points and 7 CPU-seconds a clock, so its three 400-clock runs took 145 CPU-minutes and 51 minutes
+of wall time side by side (`signoff sim`, 2026-12-22). Trapezoidal steps cost about two thirds of
+that but stopped with "timestep too small" on about one run in three; with a plain pulse clock
+every setting stopped within 40 clocks (doc/failures.md).
 
 ## How to run
 
-- `make` builds what the benches need from source: the sequencer for d_cosim (build/seq.vvp)
-  and the whole-circuit benches' clock (build/clock.inc, tools/clock.py).
+- `make` builds what the benches need from source: the sequencer for d_cosim (build/seq.vvp),
+  the whole-circuit benches' clock (build/clock.inc, tools/clock.py) and the drawn cells' GDS
+  (build/gds, `make gds`).
 - `make run` runs the whole modulator at typical on one DC input (U=0.1 FS by default) through
-  the dc bench and prints the bitstream's sinc2-weighted mean. The dc bench is not listed in
-  `signoff/dsm.toml` while its transient stops early, so `make run` stops with an error for now.
+  the dc bench and prints the bitstream's sinc2-weighted mean (about 50 CPU-minutes).
 - `make test` is what CI runs (`bash .ci/run`): lint, unit tests, `signoff run` on each
   configuration in `signoff/`, then the pending list.
 - `make bench B=bias_start C=ss_cold` runs one bench at one corner.
+- `make crossings` runs each block's bench at the crossings of the corners (doc/crossings.md),
+  and `make plots` redraws the committed pictures; both stay outside CI.
 
 The project needs the sign-off command `signoff` (installed on the machine, not part of this
-repository), ngspice with d_cosim, Icarus Verilog, Verilator, Python 3 with numpy, and the IHP
+repository), ngspice with d_cosim, Icarus Verilog, Verilator, KLayout, Python 3 with numpy, and the IHP
 SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line: only a last line
 of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`.
@@ -94,8 +110,11 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `circuits/` leaf cells (one a file) and the levels above (`dsm_core.spice`)
 - `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro
 - `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim
-- `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures and the
-  whole-circuit benches' clock
+- `layout/` the drawing scripts of the first integrator and the bias (KLayout, IHP's PCells)
+- `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures, the
+  whole-circuit benches' clock, the crossing runs and the layout picture
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
-- `signoff/` the configuration, the lock's copy of the limits, and the pending list
-- `doc/design_review.rst` the review table; `doc/failures.md` design failures
+- `signoff/` the configurations (`dsm.toml` the macro, `int1.toml` the drawn cells), the lock's
+  copies of the limits, and the pending list
+- `doc/design_review.rst` the review table; `doc/failures.md` design failures; `doc/design.md`
+  notes on the bias, the CMFB and the quantizer; `doc/crossings.md` the crossing runs
