@@ -6,8 +6,9 @@
 #                   then the pending list
 #   make loop       the loop equations' report (tools/loop.py)
 #   make bench B=x  one bench at one corner (C, default tt) while working
-#   make plots      the committed pictures (doc/int1_layout.png)
+#   make plots      the committed pictures (doc/int1_layout.png, doc/seq_layout.png)
 #   make crossings  each block's bench at the crossings of the corners (doc/crossings.md)
+#   make flow       the sequencer through the stock ORFS flow, routed and timed (build/seq_flow)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -15,7 +16,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean gds plots crossings
+.PHONY: all run test unit lint loop bench signoff clean gds plots crossings flow
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -33,8 +34,9 @@ crossings: all
 	$(PYTHON) tools/crossings.py
 
 # the committed pictures, made outside CI
-plots: gds
+plots: gds flow
 	$(PYTHON_EXE) tools/plot_layout.py build/gds/int1_core.gds doc/int1_layout.png 1200
+	$(PYTHON_EXE) tools/plot_layout.py build/seq_flow/results/ihp-sg13g2/seq/base/6_final.gds doc/seq_layout.png 700
 
 # the wake bench's clock
 build/clock.inc: tools/clock.py
@@ -50,6 +52,9 @@ unit:
 
 loop:
 	$(PYTHON) tools/loop.py report
+
+flow:
+	$(PYTHON) tools/seq_flow.py
 
 run: all
 	DSM_DC_INPUTS=$(U) signoff sim signoff/dsm.toml dc --corner tt

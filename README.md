@@ -26,7 +26,7 @@ integrator (ota1, cmfb, sc1) and the bias are drawn by script (`layout/int1.py`,
 `layout/bias.py`), pass DRC and LVS in `signoff/int1.toml`, and ota1, cmfb and sc1 are simulated
 from their extraction in `signoff/dsm.toml`. Open: the offset over mismatch, the dc bench at
 ss_cold and ff_hot in CI, ota1's gain at the swing edge at ff 85 C with VDDA at 1.14 V, and the
-model, sequencer bench and flow of milestone three. Everything open is in `signoff/pending`,
+model and sequencer bench of milestone three. Everything open is in `signoff/pending`,
 with its reason.
 
 Figures of the last CI run whose table is recorded here (`bash .ci/run` on a clean clone,
@@ -48,10 +48,19 @@ was drawn after it):
 | wake_bias (max 20 us) | t_bias_us | 0.265 | 0.312 | 0.226 |
 | wake_ready (max 20 us) | t_ready_us | 11.7 | 11.7 | 11.7 |
 | ready_after_bias, project (min 2 us) | ready_after_bias_us | 8.58 | 8.58 | 6.63 |
-| dc_typical, dc, offset, model and sequencer rows | | not measured | | |
+| dc_typical, dc, offset, model and sequencer bench rows | | not measured | | |
 
 The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
 ngspice.
+
+The sequencer goes through the stock ORFS flow for ihp-sg13g2 (`make flow`, tools/seq_flow.py,
+flow/seq; about 45 s on one thread). Routed, it has 37 cells (673 um2, 8 flops) on a 160 x 160 um
+die with no detailed-route DRC, antenna or unrouted-net violation. With CLK at 512 kHz and a 5%
+derate, the worst setup slack is 1171.5 ns (slow Liberty) and the worst hold slack 0.122 ns (fast
+Liberty). OpenROAD's power estimate of the routed netlist is 0.30 uW at the typical Liberty, with
+pd and bok static and d toggling every other clock (`signoff sim signoff/dsm.toml seq_flow
+--corner tt`, rtl/seq.sv without the overload detector). The routed layout is
+`doc/seq_layout.png` (`make plots`).
 
 dc outside CI (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss_cold`,
 2026-12-23, int1 extracted): -0.4, +0.1 and +0.5 FS read -0.40005, +0.10005 and +0.50005
@@ -96,12 +105,15 @@ every setting stopped within 40 clocks (doc/failures.md).
 - `make test` is what CI runs (`bash .ci/run`): lint, unit tests, `signoff run` on each
   configuration in `signoff/`, then the pending list.
 - `make bench B=bias_start C=ss_cold` runs one bench at one corner.
+- `make flow` takes the sequencer through the stock ORFS flow in build/seq_flow and prints its
+  violations, slack and power.
 - `make crossings` runs each block's bench at the crossings of the corners (doc/crossings.md),
   and `make plots` redraws the committed pictures; both stay outside CI.
 
 The project needs the sign-off command `signoff` (installed on the machine, not part of this
-repository), ngspice with d_cosim, Icarus Verilog, Verilator, KLayout, Python 3 with numpy, and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its last line: only a last line
+repository), ngspice with d_cosim, Icarus Verilog, Verilator, KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff run` prints a verdict as its last line: only a last line
 of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`.
 
@@ -110,6 +122,7 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `circuits/` leaf cells (one a file) and the levels above (`dsm_core.spice`)
 - `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro
 - `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim
+- `flow/seq/` the sequencer's ORFS configuration, constraints and routed checks
 - `layout/` the drawing scripts of the first integrator and the bias (KLayout, IHP's PCells)
 - `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures, the
   whole-circuit benches' clock, the crossing runs and the layout picture
