@@ -199,7 +199,7 @@ let aw1 = 0
 let vodw = 0
 
 * saturation check list: the OTA core
-set nmos_core = ( xm_in_a xm_in_b xm_tail xm_nc_a xm_nc_b xm_snk_a xm_snk_b xm_bst_a xm_bst_b )
+set nmos_core = ( xm_in_a xm_in_b xm_ic_a xm_ic_b xm_tail xm_nc_a xm_nc_b xm_snk_a xm_snk_b xm_bst_a xm_bst_b )
 set pmos_core = ( xm_src_a xm_src_b xm_pc_a xm_pc_b xm_bst_ld_a xm_bst_ld_b )
 
 let k = 0

@@ -96,7 +96,8 @@ xcw_rst rst 0 cparasitic c=50f
 xcw_rstb rstb 0 cparasitic c=50f
 xcw_ib1 ib1 0 cparasitic c=30f
 
-.options reltol=1e-4
+* 1 fF from every node: without it ngspice can stop with "timestep too small" at a phase edge
+.options reltol=1e-4 cshunt=1e-15
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(p2) v(dp) v(dn) v(vddd)

@@ -1,12 +1,12 @@
 * ota1 chopped folded cascode, first integrator
 .subckt ota1 VDDA VSS EN IB INP INN OUTP OUTN CMC VBC CHA CHAB CHB CHBB
 
-* The output chopper works on the low-impedance side of the cascodes: PMOS switches between the
-* folding nodes fa/fb and the PMOS cascode sources sa/sb, NMOS switches between the sinks and the
-* NMOS cascode sources ta/tb. State A: INP->ga, INN->gb, fa->sa, fb->sb, na->ta, nb->tb. State B
-* crosses all three pairs. The cascode a drives OUTN in both states, so OUTP-OUTN = +A (INP-INN).
-* During the break both cascodes of each output lose their current and switch off together, so
-* OUTP and OUTN hold their charge instead of drifting with a source-sink imbalance.
+* The output chopper sits after both cascodes, between their drains da/db and the outputs, so
+* every device of the OTA is inside the two choppers: a mismatch of a cascode or booster, which
+* sets its current source's Vds, is chopped along with that source. State A: INP->ga, INN->gb,
+* da->OUTN, db->OUTP; state B crosses both pairs, so OUTP-OUTN = +A (INP-INN) in either state.
+* During the break da and db float between their two cascodes, which carry equal currents once
+* the OTA has settled after P2.
 
 * Power-down (EN low): IB, VBC, fa/fb and bna/bnb pulled to VSS, vbp and vcp to VDDA.
 * The outputs and inputs stay at VCM through sc1's reset TGs. VDDA-to-VSS paths and their cut
@@ -43,21 +43,29 @@ xc_vbp VDDA vbp cap_cmim w=8.2u l=8.2u
 xc_vcp VDDA vcp cap_cmim w=8.2u l=8.2u
 
 * input chopper
-* the PMOS carries it: at VCM the NMOS is off at ss 0 C, and 1u of PMOS (about 30 kOhm there)
-* put a pole near 25 MHz on the gates; 8u gives about 5 kOhm there and 3 kOhm at tt
+* the PMOS carries it: at VCM the NMOS is off at ss 0 C
+* Small, because each toggle pumps a little charge onto the virtual grounds and its mismatch
+* is an offset that chopping keeps; 2u still puts the gate pole well above the crossover.
 xm_chi_a_pa_n INP CHA ga VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_chi_a_pa_p INP CHAB ga VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xm_chi_a_pa_p INP CHAB ga VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xm_chi_a_nb_n INN CHA gb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_chi_a_nb_p INN CHAB gb VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xm_chi_a_nb_p INN CHAB gb VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xm_chi_b_pb_n INP CHB gb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_chi_b_pb_p INP CHBB gb VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xm_chi_b_pb_p INP CHBB gb VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xm_chi_b_na_n INN CHB ga VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm_chi_b_na_p INN CHBB ga VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xm_chi_b_na_p INN CHBB ga VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * input pair, 3.5 IB each
 * weak inversion, gm about 105 uS at tt; common centroid with dummies
-xm_in_a fa ga tail VSS sg13_lv_nmos w=40u l=1u ng=8
-xm_in_b fb gb tail VSS sg13_lv_nmos w=40u l=1u ng=8
+xm_in_a pa ga tail VSS sg13_lv_nmos w=40u l=1u ng=8
+xm_in_b pb gb tail VSS sg13_lv_nmos w=40u l=1u ng=8
+
+* input cascodes, gate vbp
+* They hold the pair's drains still while the folding nodes follow the output; without them the
+* pair's gate charge, which the input chopper swaps, followed x1 and gave 50 uV of offset.
+* int1_loop checks that they and the pair stay saturated at every corner.
+xm_ic_a fa vbp pa VSS sg13_lv_nmos w=20u l=0.5u ng=4
+xm_ic_b fb vbp pb VSS sg13_lv_nmos w=20u l=0.5u ng=4
 
 * tail 7 IB: at least 5 uA at ss 0 C, where IB is 0.75 uA
 xm_tail tail IB VSS VSS sg13_lv_nmos w=14u l=2u ng=14
@@ -67,39 +75,36 @@ xm_tail tail IB VSS VSS sg13_lv_nmos w=14u l=2u ng=14
 xm_src_a fa vbp VDDA VDDA sg13_lv_pmos w=64u l=2u ng=16
 xm_src_b fb vbp VDDA VDDA sg13_lv_pmos w=64u l=2u ng=16
 
-* output chopper, PMOS side
-* the folding nodes sit near VDDA - 0.25 V, where only a PMOS conducts; about 1 kOhm, 5 mV
-* of the sources' headroom
-xm_chp_a_a fa CHAB sa VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-xm_chp_a_b fb CHAB sb VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-xm_chp_b_a fa CHBB sb VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-xm_chp_b_b fb CHBB sa VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-
 * PMOS cascodes, about 6 uA each at tt
-* wide for a low vdsat: at 0.85 V output and VDDA 1.14 V, source, switch and cascode share 0.29 V
-xm_pc_a OUTN vcp sa VDDA sg13_lv_pmos w=96u l=1u ng=16
-xm_pc_b OUTP vcp sb VDDA sg13_lv_pmos w=96u l=1u ng=16
+* wide for a low vdsat: at 0.85 V output and VDDA 1.14 V, source and cascode share 0.29 V
+xm_pc_a da vcp fa VDDA sg13_lv_pmos w=96u l=1u ng=16
+xm_pc_b db vcp fb VDDA sg13_lv_pmos w=96u l=1u ng=16
 
 * NMOS cascodes, wide for a low vdsat at 0.35 V output
-xm_nc_a OUTN bna ta VSS sg13_lv_nmos w=32u l=0.5u ng=8
-xm_nc_b OUTP bnb tb VSS sg13_lv_nmos w=32u l=0.5u ng=8
+xm_nc_a da bna na VSS sg13_lv_nmos w=32u l=0.5u ng=8
+xm_nc_b db bnb nb VSS sg13_lv_nmos w=32u l=0.5u ng=8
 
-* regulated-cascode boosters, 0.5 IB each
-* sg13_lv NMOS alone gives gm/gds of only 20-30. They sense the cascode sources, after the
-* chopper, so the boost loop stays closed through the break.
+* regulated-cascode boosters, 1 IB each
+* sg13_lv NMOS alone gives gm/gds of only 20-30; 1 IB for a fast boost loop.
 * The booster's Vgs sets the sinks' Vds, 0.21 V at ff 85 C to 0.31 V at ss 0 C. Its width is
 * a compromise: narrower starves the NMOS cascode at 0.35 V output at ss 0 C, wider puts the
 * sinks within 50 mV of vdsat at ff 85 C.
-xm_bst_a bna ta VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
-xm_bst_b bnb tb VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1
-xm_bst_ld_a bna vbp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
-xm_bst_ld_b bnb vbp VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+xm_bst_a bna na VSS VSS sg13_lv_nmos w=3u l=2u ng=2
+xm_bst_b bnb nb VSS VSS sg13_lv_nmos w=3u l=2u ng=2
+xm_bst_ld_a bna vbp VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
+xm_bst_ld_b bnb vbp VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
 
-* output chopper, NMOS side, about 1 kOhm
-xm_chn_a_a na CHA ta VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xm_chn_a_b nb CHA tb VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xm_chn_b_a na CHB tb VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xm_chn_b_b nb CHB ta VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* output chopper, one TG a path, about 1.5 kOhm over 0.35-0.85 V at ss 0 C
+* in series with a current output it only adds a pole with da/db's own capacitance, far
+* above the crossover
+xm_cho_a_an_n da CHA OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xm_cho_a_an_p da CHAB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xm_cho_a_bp_n db CHA OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xm_cho_a_bp_p db CHAB OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xm_cho_b_ap_n da CHB OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xm_cho_b_ap_p da CHBB OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xm_cho_b_bn_n db CHB OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xm_cho_b_bn_p db CHBB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 
 * NMOS sinks, about 6 uA each at balance, gate CMC
 * wide for a vdsat below the boosters' Vgs at ff 85 C
@@ -118,11 +123,12 @@ xm_rep_snk VBC VBC VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 * VBC decoupling against the CMFB refresh kicks
 xc_vbc VBC VSS cap_cmim w=11.5u l=11.5u
 
-* compensation, 0.3 pF across the outputs as two halves of opposite orientation
-* sc1's top-plate switch (about 75 kOhm at ss 0 C) lifts the loop gain above a few MHz; this
-* holds the crossover near 12 MHz at every corner
-xc_comp_p OUTP OUTN cap_cmim w=10u l=10u
-xc_comp_n OUTN OUTP cap_cmim w=10u l=10u
+* compensation, 0.15 pF across the outputs as two halves of opposite orientation
+* sc1's top-plate switch (about 75 kOhm at ss 0 C) lifts the loop gain above a few MHz. With
+* the drawn outputs' own wiring load this holds the crossover at 5 to 7 MHz; 0.3 pF left too
+* slow a settling at ss 0 C.
+xc_comp_p OUTP OUTN cap_cmim w=7u l=7u
+xc_comp_n OUTN OUTP cap_cmim w=7u l=7u
 
 * power-down parking
 xm_pd_ib IB enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -11,6 +11,9 @@ from draw import Cap, MirrorCell, Mos, place_row, place_slots, snap  # noqa: E40
 
 OUT = os.path.join(os.getcwd(), "build", "gds")
 
+# input chopper PMOS width: it carries the chopper at VCM, where the NMOS is off at ss 0 C
+CHI_P = 2
+
 
 def gate(name, a, b, on, off, wn=0.3, wp=0.6):
     """A transmission gate as the schematic writes it: NMOS name_n and PMOS name_p from a to b."""
@@ -183,20 +186,22 @@ def ota1(layout):
     # the b side is the mirror image of the a side and both have their centroid on the axis
     pair = [n("in_dummy_l", "VSS", "VSS", "VSS", 5, 1)]
     for k, side in enumerate("abbabaab"):
-        drain, gate_net = ("fa", "ga") if side == "a" else ("fb", "gb")
+        drain, gate_net = ("pa", "ga") if side == "a" else ("pb", "gb")
         pair.append(n(f"in_{side}{k}", drain, gate_net, "tail", 10, 1, 2))
     pair.append(n("in_dummy_r", "VSS", "VSS", "VSS", 5, 1))
 
-    # the tail in two halves at the ends; the choppers with ga and gb on the columns next to the pair
+    # the tail in two halves at the ends; the choppers with ga and gb on the columns next to the pair,
+    # the input cascodes outside them, and the output chopper between the NMOS cascodes and the sinks
     core_n = [
         n("tail_l", "tail", "IB", "VSS", 7, 2, 7),
         n("pd_fa", "fa", "enb", "VSS", 0.3, 0.13),
         n("pd_bna", "bna", "enb", "VSS", 0.3, 0.13),
-        n("bst_a", "bna", "ta", "VSS", 1.5, 2),
+        n("bst_a", "bna", "na", "VSS", 3, 2, 2),
         n("snk_a", "na", "CMC", "VSS", 28, 2, 14),
-        n("chn_a_a", "na", "CHA", "ta", 2, 0.13),
-        n("chn_b_b", "nb", "CHB", "ta", 2, 0.13),
-        n("nc_a", "OUTN", "bna", "ta", 32, 0.5, 8),
+        n("cho_a_an", "da", "CHA", "OUTN", 2, 0.13),
+        n("cho_b_ap", "da", "CHB", "OUTP", 2, 0.13),
+        n("nc_a", "da", "bna", "na", 32, 0.5, 8),
+        n("ic_a", "fa", "vbp", "pa", 20, 0.5, 4),
         n("chi_a_pa", "ga", "CHA", "INP", 0.5, 0.13),
         n("chi_b_na", "ga", "CHB", "INN", 0.5, 0.13),
         n("rep_in_a", "rep_f", "ga", "rep_t", 2.857, 1),
@@ -204,30 +209,31 @@ def ota1(layout):
         n("rep_in_b", "rep_f", "gb", "rep_t", 2.857, 1),
         n("chi_b_pb", "gb", "CHB", "INP", 0.5, 0.13),
         n("chi_a_nb", "gb", "CHA", "INN", 0.5, 0.13),
-        n("nc_b", "OUTP", "bnb", "tb", 32, 0.5, 8),
-        n("chn_b_a", "na", "CHB", "tb", 2, 0.13),
-        n("chn_a_b", "nb", "CHA", "tb", 2, 0.13),
+        n("ic_b", "fb", "vbp", "pb", 20, 0.5, 4),
+        n("nc_b", "db", "bnb", "nb", 32, 0.5, 8),
+        n("cho_b_bn", "db", "CHB", "OUTN", 2, 0.13),
+        n("cho_a_bp", "db", "CHA", "OUTP", 2, 0.13),
         n("snk_b", "nb", "CMC", "VSS", 28, 2, 14),
-        n("bst_b", "bnb", "tb", "VSS", 1.5, 2),
+        n("bst_b", "bnb", "nb", "VSS", 3, 2, 2),
         n("pd_bnb", "bnb", "enb", "VSS", 0.3, 0.13),
         n("pd_fb", "fb", "enb", "VSS", 0.3, 0.13),
         n("tail_r", "tail", "IB", "VSS", 7, 2, 7),
     ]
     core_p = [
-        p("bst_ld_a", "bna", "vbp", "VDDA", 4, 2),
+        p("bst_ld_a", "bna", "vbp", "VDDA", 8, 2, 2),
         p("src_a", "fa", "vbp", "VDDA", 64, 2, 16),
-        p("chp_a_a", "fa", "CHAB", "sa", 4, 0.13),
-        p("chp_b_b", "fb", "CHBB", "sa", 4, 0.13),
-        p("pc_a", "OUTN", "vcp", "sa", 96, 1, 16),
-        p("chi_a_pa", "INP", "CHAB", "ga", 8, 0.13, 2),
-        p("chi_b_na", "INN", "CHBB", "ga", 8, 0.13, 2),
-        p("chi_b_pb", "INP", "CHBB", "gb", 8, 0.13, 2),
-        p("chi_a_nb", "INN", "CHAB", "gb", 8, 0.13, 2),
-        p("pc_b", "OUTP", "vcp", "sb", 96, 1, 16),
-        p("chp_b_a", "fa", "CHBB", "sb", 4, 0.13),
-        p("chp_a_b", "fb", "CHAB", "sb", 4, 0.13),
+        p("cho_a_an", "da", "CHAB", "OUTN", 4, 0.13),
+        p("cho_b_ap", "da", "CHBB", "OUTP", 4, 0.13),
+        p("pc_a", "da", "vcp", "fa", 96, 1, 16),
+        p("chi_a_pa", "INP", "CHAB", "ga", CHI_P, 0.13),
+        p("chi_b_na", "INN", "CHBB", "ga", CHI_P, 0.13),
+        p("chi_b_pb", "INP", "CHBB", "gb", CHI_P, 0.13),
+        p("chi_a_nb", "INN", "CHAB", "gb", CHI_P, 0.13),
+        p("pc_b", "db", "vcp", "fb", 96, 1, 16),
+        p("cho_b_bn", "db", "CHBB", "OUTN", 4, 0.13),
+        p("cho_a_bp", "db", "CHAB", "OUTP", 4, 0.13),
         p("src_b", "fb", "vbp", "VDDA", 64, 2, 16),
-        p("bst_ld_b", "bnb", "vbp", "VDDA", 4, 2),
+        p("bst_ld_b", "bnb", "vbp", "VDDA", 8, 2, 2),
     ]
 
     # bias caps above the bias devices, Cc on the axis
@@ -235,8 +241,8 @@ def ota1(layout):
         Cap("c_vbp", "VDDA", "vbp", 8.2),
         Cap("c_vcp", "VDDA", "vcp", 8.2),
         Cap("c_vbc", "VBC", "VSS", 11.5),
-        Cap("c_comp_p", "OUTP", "OUTN", 10),
-        Cap("c_comp_n", "OUTN", "OUTP", 10),
+        Cap("c_comp_p", "OUTP", "OUTN", 7),
+        Cap("c_comp_n", "OUTN", "OUTP", 7),
     ]
     bias_width = max(place_row(bias_n, 0.0), place_row(bias_p, 0.0), sum(cap.w + 1.8 for cap in caps[:3]))
     half = max(sum(d.width + 0.6 for d in core) for core in (core_n, core_p)) / 2
@@ -247,12 +253,12 @@ def ota1(layout):
     columns += mirror_columns([([caps[3]], ["OUTN", "OUTP"], [caps[4]], ["OUTN", "OUTP"])], axis, 1.8)
 
     ports = "VDDA VSS EN IB INP INN OUTP OUTN CMC VBC CHA CHAB CHB CHBB".split()
-    pairs = [("ga", "gb"), ("INP", "INN"), ("OUTN", "OUTP"), ("fa", "fb"), ("ta", "tb"), ("sa", "sb"),
+    pairs = [("ga", "gb"), ("INP", "INN"), ("OUTN", "OUTP"), ("fa", "fb"), ("pa", "pb"), ("da", "db"),
              ("na", "nb"), ("bna", "bnb")]
     order = {
         "B": ["VSS", "*", "ga"],
-        "M": ["VSS", "IB", "enb", "na", "ta", "bna", "rep_t", "tail", "fa", "*", "rep_f", "ga", "INP",
-              "OUTN", "sa", "VBC", "vbp", "vcp", "en_a", "VDDA"],
+        "M": ["VSS", "IB", "enb", "na", "bna", "rep_t", "tail", "pa", "fa", "*", "rep_f", "ga", "INP",
+              "OUTN", "da", "VBC", "vbp", "vcp", "en_a", "VDDA"],
         "A": ["VDDA", "*", "OUTN"],
     }
     cell = MirrorCell(layout, "ota1", bias_n + core_n, bias_p + core_p, caps, ports, columns, pairs, axis,

@@ -152,10 +152,39 @@ the grid while the PCell truncated its finger left a 5 nm open gate: the script 
 
 ## Offset over mismatch ten times the limit
 
-With its 30 mismatch samples the chopped first integrator reads |mean| + 3 sigma = 1043 uV on the
-extracted cells at tt, against 100 uV. Per sample, the two D-to-chopper alignments differ by a
-steady 115 uV (the systematic part, +-57 uV), while their common part, a true offset that the
-chopper should have removed, varies with sigma about 220 uV. A schematic run with the input
-chopper's PMOS cut from 8u to 2u (for diagnosis only) still read sigma 267 uV, so the input
-chopper's charge injection is not the main term. The unchopped switches of sc1 and the
-cascodes and boosters outside the output chopper are the next suspects. Not fixed yet.
+With its 30 mismatch samples the chopped first integrator read |mean| + 3 sigma = 1043 uV on the
+extracted cells at tt, against 100 uV. Per sample, the two D-to-chopper alignments differed by a
+steady 115 uV, while their common part, a true offset that the chopper should have removed,
+varied with sigma about 220 uV.
+
+Runs with the mismatch left on in one group of devices at a time (the kit's mm_ok switched off
+elsewhere) found the cause: the PMOS cascodes and the NMOS cascodes with their boosters, which
+sat outside the output chopper. A cascode's or booster's threshold sets the Vds of the current
+source under it, and the sources run close to vdsat, so 2 mV on one booster moved the offset by
+130 uV and 2 mV on one PMOS cascode by 225 uV. The input pair, the sources and the sinks, all
+inside the choppers, added nothing.
+
+Three attempts, each on the schematic with 6 samples first (6 samples, so only a guide):
+
+1. Output chopper moved back to the OTA outputs (four TGs after both cascodes), so that every
+   device is chopped: |mean| + 3 sigma 289 uV; common part sigma 46 uV; alignment term 48 uV.
+2. Input pair cascoded (gate vbp): the alignment term fell to 16 uV. Common part sigma 45 uV,
+   now from the input chopper's switches (sigma 20 uV, mismatch in them alone) and sc1's
+   switches (about 15 uV).
+3. Input chopper PMOS cut from 8u to 2u: 121 uV; common part sigma 14 uV, alignment 21 uV.
+   A shorter (0.5u) or narrower (20u) input pair changed neither term.
+
+The extracted cells with all three, and with the settling repair below
+(`signoff sim signoff/dsm.toml offset --corner tt`, 30 samples), read 194 uV: common part mean
+-1 uV and sigma 34 uV, alignment term 34 uV (34 and -33 uV with no mismatch). The row stays
+pending with that figure. What is left is the input chopper's and sc1's switch mismatch, and the
+alignment term, whose source was not found.
+
+## int1 settling tail at ss 0 C
+
+With the output chopper at the outputs, int1_settle read 0.055 % at ss 0 C on the extracted
+cells (limit 0.05 %). After the slew the error fell with a single time constant of about 100 ns.
+The extracted loop crossed over at 4.2 MHz against 9.7 MHz on the schematic: the outputs' wiring
+to both sides of the mirrored cell adds to the 0.3 pF compensation. Boosters at 1 IB instead of
+0.5 IB gave 0.052 %; the compensation cut to 0.15 pF gave 0.030 %, with a crossover of 5.2 MHz
+and 83 degrees of margin at ss 0 C.
