@@ -44,6 +44,7 @@ build/clock.inc: tools/clock.py
 lint:
 	verilator --lint-only -Wall rtl/seq.sv
 	verilator --lint-only -Wall --top-module seq_cosim rtl/seq_cosim.sv rtl/seq.sv
+	verilator --lint-only -Wall rtl/dsm_model.sv
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

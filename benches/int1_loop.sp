@@ -202,8 +202,13 @@ let vodw = 0
 set nmos_core = ( xm_in_a xm_in_b xm_tail xm_nc_a xm_nc_b xm_snk_a xm_snk_b xm_bst_a xm_bst_b )
 set pmos_core = ( xm_src_a xm_src_b xm_pc_a xm_pc_b xm_bst_ld_a xm_bst_ld_b )
 
+* states run: all four, unless loop_states is set (the model's parameter run takes P2 A alone)
+if $?loop_states = 0
+  set loop_states = 4
+end
+let nrun = $loop_states
 let k = 0
-while k < 4
+while k < nrun
   let ph = 1 - floor(k / 2)
   let cb = k - 2 * floor(k / 2)
   if ph > 0
@@ -440,7 +445,7 @@ if abs(ocm_worst) > 10m
   let bad = bad + 1
   echo "check: output CM $&ocm_err_mv mV from VCM"
 end
-if nstate < 4
+if nstate < nrun
   let bad = bad + 1
 end
 if bad > 0

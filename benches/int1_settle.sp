@@ -131,6 +131,12 @@ if p2_09 < half
   echo "check: P2 open before the reading at 0.9 us"
 end
 
+* steepest slope of x1 in the transfer, once the switches' feedthrough (first 20 ns) has passed
+let ts0 = tp2 + 20n
+let win = (time ge ts0) and (time le t09)
+let slew = vecmax(abs(deriv(x1)) * win) / 1e6
+
+set keep_slew = "$&slew"
 set keep_tp2 = "$&tp2"
 set keep_start = "$&x1_start"
 set keep_09 = "$&x1_09"
@@ -146,6 +152,7 @@ let bad = $keep_bad
 let tp2 = $keep_tp2
 let x1_start = $keep_start
 let x1_09 = $keep_09
+let slew_v_us = $keep_slew
 let x1 = v(x1p) - v(x1n)
 meas tran tp2_hold when v(p2)=$&half rise=1
 let tf = tp2_hold + 20u
@@ -176,6 +183,7 @@ echo "x1_start_v = $&x1_start"
 echo "x1_09_v = $&x1_09"
 echo "x1_final_v = $&x1_final"
 echo "step_v = $&step"
+echo "slew_v_us = $&slew_v_us"
 echo "err_pct = $&err_pct"
 .endc
 .end

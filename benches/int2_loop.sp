@@ -221,6 +221,13 @@ if abs(x2_swing_v - 0.5) > 0.05
   echo "check: x2 not within 50 mV of 0.5 V differential after two clocks"
 end
 
+* steepest slope of x2 in the two transfers, once the switches' feedthrough (first 20 ns) has
+* passed: P2 closes at ta + th + 27n and ta + ts + th + 27n, and opens at ta + ts + 5n
+let x2t = v(outp) - v(outn)
+let wsl = ((time ge 31.0236u) and (time le 31.9531u)) or ((time ge 32.9767u) and (time le 33.9063u))
+let slew_v_us = vecmax(abs(deriv(x2t)) * wsl) / 1e6
+echo "slew_v_us = $&slew_v_us"
+
 * ---------- five cases: state (2 = P2, 1 = P1), mode (-1 dm, +1 cm), op (0, 1) ----------
 let cstate[0] = 2
 let cmode[0] = -1

@@ -1,5 +1,5 @@
 offset: residual input offset of the chopped first integrator, input at VCM, D alternating at fs/2
-* Three segments, each a release from reset followed by 11 clocks and one clock of reset. D
+* Three segments, each a release from reset followed by 11 clocks and three clocks of reset. D
 * alternates at fs/2 in step with the chopper: D = 1 with chopper state A in segment 0 and with
 * state B in segment 1. x1 is read after transfers 1 and 9, both on the same D state, and
 * vos = drift / (c1 x 8). Segment 2 repeats segment 0 with 40 uV at the input; res_uv is how far
@@ -9,7 +9,7 @@ offset: residual input offset of the chopped first integrator, input at VCM, D a
 
 .include circuits/int1.spice
 
-.param ts=1.953125u trel=1u tseg={12*ts} uin=40u
+.param ts=1.953125u trel=1u tseg={14*ts} uin=40u
 
 * supplies; the run starts from the operating point of power-down, which is fully defined
 vdda_s vdda_r 0 {vdd}
@@ -37,7 +37,8 @@ rinn inn_s inn 1k
 * control lines at VDDD level through 50 Ohm, 2 ns edges: each phase opens 20 ns after its
 * clock edge and closes 1 ns after the next one, the early phases 5 ns sooner, and the chopper
 * toggles 5 ns after the clock edge, between P2 and P1. Each segment runs 11 clocks from its
-* start t_k and then holds one clock of reset with every phase low and the chopper in state A.
+* start t_k and then holds three clocks of reset with every phase low and the chopper in state A.
+* One clock of reset left about a fifth of x1 at ss 0 C 1.14 V, which failed the step checks.
 .param t0={trel} t1={trel+tseg} t2={trel+2*tseg}
 vp1_raw p1_raw 0 pulse(0 1 {trel+20n} 2n 2n {ts/2-23n} {ts})
 vp1e_raw p1e_raw 0 pulse(0 1 {trel+20n} 2n 2n {ts/2-28n} {ts})
@@ -133,7 +134,7 @@ xcw_ib1 ib1 0 cparasitic c=30f
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 1n 71.32u 0 20n
+tran 1n 83.04u 0 20n
 let x1 = v(x1p) - v(x1n)
 let ts = 1.953125u
 let c1 = 0.25
@@ -147,7 +148,7 @@ let expect[2] = -0.25
 * per segment: the steps of transfers 0 and 1, then the drift from transfer 1 to 9
 let k = 0
 while k < 3
-  let t0 = 1u + k * 12 * ts
+  let t0 = 1u + k * 14 * ts
   let r0 = t0 + 1.4 * ts
   let r1 = t0 + 2.4 * ts
   let r9 = t0 + 10.4 * ts

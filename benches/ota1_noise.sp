@@ -210,32 +210,35 @@ if abs(ocm_op - ocm_tran) > 1m
   echo "check: .op output CM misses the transient's by more than 1 mV"
 end
 
-* saturation of the OTA core and gm of the input pair
-foreach dev xm_in_a xm_in_b xm_tail xm_nc_a xm_nc_b xm_snk_a xm_snk_b xm_bst_a xm_bst_b
-  let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
-  let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
-  let marg = vds - vdss
-  if marg < 0.05
-    let bad = bad + 1
-    let marg_mv = marg * 1e3
-    echo "check: $dev vds - vdsat = $&marg_mv mV"
+* saturation of the OTA core and gm of the input pair; an extracted netlist renames the
+* devices, so a configuration of drawn cells sets drawn and these stay with the schematic runs
+if $?drawn = 0
+  foreach dev xm_in_a xm_in_b xm_tail xm_nc_a xm_nc_b xm_snk_a xm_snk_b xm_bst_a xm_bst_b
+    let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
+    let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
+    let marg = vds - vdss
+    if marg < 0.05
+      let bad = bad + 1
+      let marg_mv = marg * 1e3
+      echo "check: $dev vds - vdsat = $&marg_mv mV"
+    end
   end
-end
-foreach dev xm_src_a xm_src_b xm_pc_a xm_pc_b xm_bst_ld_a xm_bst_ld_b
-  let vds = abs(@n.xota.{$dev}.nsg13_lv_pmos[vds])
-  let vdss = abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss])
-  let marg = vds - vdss
-  if marg < 0.05
-    let bad = bad + 1
-    let marg_mv = marg * 1e3
-    echo "check: $dev vds - vdsat = $&marg_mv mV"
+  foreach dev xm_src_a xm_src_b xm_pc_a xm_pc_b xm_bst_ld_a xm_bst_ld_b
+    let vds = abs(@n.xota.{$dev}.nsg13_lv_pmos[vds])
+    let vdss = abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss])
+    let marg = vds - vdss
+    if marg < 0.05
+      let bad = bad + 1
+      let marg_mv = marg * 1e3
+      echo "check: $dev vds - vdsat = $&marg_mv mV"
+    end
   end
-end
-let gm_a = @n.xota.xm_in_a.nsg13_lv_nmos[gm]
-let gm_b = @n.xota.xm_in_b.nsg13_lv_nmos[gm]
-let gm_min = gm_a
-if gm_b < gm_min
-  let gm_min = gm_b
+  let gm_a = @n.xota.xm_in_a.nsg13_lv_nmos[gm]
+  let gm_b = @n.xota.xm_in_b.nsg13_lv_nmos[gm]
+  let gm_min = gm_a
+  if gm_b < gm_min
+    let gm_min = gm_b
+  end
 end
 
 * noise at the differential output, referred to vns
@@ -290,7 +293,11 @@ if bad > 0
   let inband_uv = 1e6
 end
 echo "checks_failed = $&bad"
-echo "gm_in_us = $&gm_in_us"
+if $?drawn = 0
+  echo "gm_in_us = $&gm_in_us"
+else
+  echo "note: saturation check and gm not read, the extracted netlist renames the devices"
+end
 echo "white_nv_rthz = $&white_nv"
 echo "flicker_corner_hz = $&flicker_corner_hz"
 echo "density_256k_nv_rthz = $&s256_nv"

@@ -65,7 +65,8 @@ are in the README.
      - serious
      - Loop equations give the stable range (0.77 FS) and run lengths; overload detector in the
        sequencer (milestone three).
-     - ``make loop``: run. Detector, model clipping and the 0.9 FS transistor run: open.
+     - ``make loop``: run. The model clips each integrator at the swing its loop bench holds
+       (``rtl/dsm_model.sv``). Detector and the 0.9 FS transistor run: open.
    * - B1
      - OTA1 slew: a 2 uA tail cannot settle a 0.5 V virtual-ground step at ss_cold.
      - serious

@@ -75,6 +75,28 @@ class DcTest(unittest.TestCase):
                 dc.run([0.1], 400, 1)
         self.assertIn("environment is incomplete", str(stop.exception))
 
+    def test_agreement_worst_in_both_orders(self):
+        # differences 0.01 and 0.30 %FS; the worst is found whichever input carries it
+        transistors = {-0.4: -0.4001, 0.5: 0.5001}
+        for model, at in (({-0.4: -0.4000, 0.5: 0.5031}, 0.5), ({-0.4: -0.4031, 0.5: 0.5002}, -0.4)):
+            worst, where = dc.agreement(transistors, model)
+            self.assertAlmostEqual(worst, 0.30, places=9)
+            self.assertEqual(where, at)
+
+    def test_agreement_needs_the_same_inputs(self):
+        with self.assertRaises(ValueError):
+            dc.agreement({0.1: 0.1, 0.5: 0.5}, {0.1: 0.1})
+        with self.assertRaises(ValueError):
+            dc.agreement({}, {})
+        with self.assertRaises(ValueError):
+            dc.agreement({0.1: 0.1, 0.5: 0.5}, {0.1: float("nan"), 0.5: 0.5})
+
+    def test_model_only_needs_signoff(self):
+        with unittest.mock.patch.dict(dc.os.environ, {}, clear=True):
+            with self.assertRaises(SystemExit) as stop:
+                dc.run_model_only([0.1], 400)
+        self.assertIn("environment is incomplete", str(stop.exception))
+
     def test_tags(self):
         self.assertEqual(dc.tag(-0.4), "m0p40")
         self.assertEqual(dc.tag(0.5), "p0p50")

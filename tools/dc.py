@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""dc bench: the whole macro on transistors at three DC inputs, 400 clocks after reset each.
+"""dc bench: the whole macro on transistors at three DC inputs, 400 clocks after reset each, and
+the real-number model at the same inputs.
 
 Run by signoff as a command bench (signoff/dsm.toml, bench "dc"), once a corner: it writes one
 deck an input into $SIGNOFF_DIR (the corner's header and netlist from signoff, the project's
@@ -10,15 +11,17 @@ reset is released, and prints for each input the sinc2-weighted mean of the firs
 
     mean_fs_<tag> = ...   err_pct_fs_<tag> = ...   err_pct_fs = ...   (whole circuit, transistors)
 
-It exits non-zero when a simulation fails or leaves fewer than 400 bits. Not printed yet:
-agree_pct_fs, the model's agreement, which needs the model of milestone three.
+Then it takes the model's parameters from block runs at the same corner (tools/model_params.py),
+runs the model for the same 400 clocks at each input and prints the largest difference of the
+two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves fewer than 400 bits.
 
-    python3 tools/dc.py [--inputs -0.4,0.1,0.5] [--clocks 400]
+    python3 tools/dc.py [--inputs -0.4,0.1,0.5] [--clocks 400] [--model-only]
 
 `make run` sets DSM_DC_INPUTS to one input for a quick look; signoff's dc bench leaves it unset
 and the three inputs of the specification are run. The three runs cost about 2.5 CPU-hours a
 corner, so in CI the bench runs at tt alone and stops with an error at the other corners, whose
-row stays in signoff/pending; DSM_DC_ALL_CORNERS=1 runs it at any corner.
+row stays in signoff/pending; DSM_DC_ALL_CORNERS=1 runs it at any corner. --model-only runs the
+model part alone (a few CPU-minutes, any corner) and prints its means without a comparison.
 """
 import argparse
 import os
@@ -32,6 +35,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import clock  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
 import sinc2  # noqa: E402
 
 INPUTS = (-0.4, 0.1, 0.5)
@@ -144,17 +149,55 @@ def spiceinit(folder):
 CI_CORNERS = ("tt",)
 
 
+def model_means(inputs, clocks, top):
+    """sinc2-weighted means of the model at each input, with the corner's block parameters."""
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    try:
+        params, _terms, _caps, _blocks = model_params.from_corner(top / "model_params")
+        means = {u: sinc2.mean(model_run.run(params, top / "model" / tag(u), clocks, dc=u, seed=seed))
+                 for u in inputs}
+    except (OSError, ValueError, RuntimeError) as e:
+        raise SystemExit(f"dc: model: {e}")
+    return means, params
+
+
+def agreement(transistors, model):
+    """Largest |model - transistors| over the inputs, in percent of FS, and the input it came at.
+    Both are {input: mean}; an input missing from either is an error."""
+    if not transistors or set(transistors) != set(model):
+        raise ValueError("the model and the transistors were not run at the same inputs")
+    differences = [(abs(model[u] - transistors[u]) * 100.0, u) for u in transistors]
+    for difference, u in differences:
+        if not np.isfinite(difference):
+            raise ValueError(f"non-finite mean at input {u}")
+    return max(differences)
+
+
+def environment():
+    env = os.environ
+    try:
+        return Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as e:
+        raise SystemExit(f"dc: signoff's environment is incomplete: {e}")
+
+
+def run_model_only(inputs, clocks):
+    top, _header, _netlist, _vddd = environment()
+    means, params = model_means(inputs, clocks, top)
+    for u, m in means.items():
+        print(f"mean_model_fs_{tag(u)} = {m:.5f}")
+    print(f"param_noise = {params['NOISE']:.6g}")
+    print("note: the model alone (rtl/dsm_model.sv), block parameters from this corner; no transistor run, "
+          "so no agree_pct_fs")
+
+
 def run(inputs, clocks, minutes):
     env = os.environ
     corner = env.get("SIGNOFF_CORNER", "")
     if corner not in CI_CORNERS and env.get("DSM_DC_ALL_CORNERS") != "1":
         raise SystemExit(f"dc: not run at corner {corner!r}: three 400-clock runs of the whole circuit "
                          f"cost about 2.5 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
-    try:
-        top = Path(env["SIGNOFF_DIR"])
-        header, netlist, vddd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDDD"])
-    except (KeyError, ValueError) as e:
-        raise SystemExit(f"dc: signoff's environment is incomplete: {e}")
+    top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")
     jobs = []
@@ -204,8 +247,20 @@ def run(inputs, clocks, minutes):
         print(f"err_pct_fs_{tag(u)} = {abs(m - u) * 100:.4f}")
     worst, at = sinc2.worst_error([(u, m) for u, m, _ in results])
     print(f"err_pct_fs = {worst:.4f}")
-    print(f"note: whole circuit on transistors (schematic), worst input {at:+.2f} FS; agree_pct_fs "
-          f"needs the model (milestone three) and is not printed")
+
+    # the model at the same inputs, after the transistor runs so that at most three runs share the CPU
+    model, _params = model_means(inputs, clocks, top)
+    transistors = {u: m for u, m, _ in results}
+    for u in inputs:
+        print(f"mean_model_fs_{tag(u)} = {model[u]:.5f}")
+    try:
+        agree, agree_at = agreement(transistors, model)
+    except ValueError as e:
+        raise SystemExit(f"dc: {e}")
+    print(f"agree_pct_fs = {agree:.4f}")
+    print(f"note: err_pct_fs from the whole circuit on transistors, worst input "
+          f"{at:+.2f} FS; agree_pct_fs against the model with block parameters from this corner, worst input "
+          f"{agree_at:+.2f} FS")
 
 
 def main(argv=None):
@@ -213,6 +268,7 @@ def main(argv=None):
     ap.add_argument("--inputs", default=os.environ.get("DSM_DC_INPUTS", ",".join(str(u) for u in INPUTS)))
     ap.add_argument("--clocks", type=int, default=400)
     ap.add_argument("--minutes", type=float, default=110)
+    ap.add_argument("--model-only", action="store_true", help="the model part alone, at any corner")
     args = ap.parse_args(argv)
     try:
         inputs = [float(x) for x in args.inputs.split(",")]
@@ -220,7 +276,10 @@ def main(argv=None):
         ap.error("--inputs: comma-separated numbers in FS")
     if not inputs or any(abs(u) > 1 for u in inputs) or args.clocks < 2:
         ap.error("inputs must lie within -1..1 FS and clocks be at least 2")
-    run(inputs, args.clocks, args.minutes)
+    if args.model_only:
+        run_model_only(inputs, args.clocks)
+    else:
+        run(inputs, args.clocks, args.minutes)
     return 0
 
 

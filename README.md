@@ -24,10 +24,12 @@ the dc bench reads the bitstream mean within 0.01 %FS of the input at tt (`signo
 2026-12-22, int1 extracted); CI runs it at tt. The first
 integrator (ota1, cmfb, sc1) and the bias are drawn by script (`layout/int1.py`,
 `layout/bias.py`), pass DRC and LVS in `signoff/int1.toml`, and ota1, cmfb and sc1 are simulated
-from their extraction in `signoff/dsm.toml`. Open: the offset over mismatch, the dc bench at
-ss_cold and ff_hot in CI, ota1's gain at the swing edge at ff 85 C with VDDA at 1.14 V, and the
-model, sequencer bench and flow of milestone three. Everything open is in `signoff/pending`,
-with its reason.
+from their extraction in `signoff/dsm.toml`. The real-number model of milestone three
+(`rtl/dsm_model.sv`) takes its parameters from block runs at each corner and meets the SNDR row at
+all three. Open: the offset over mismatch, the dc bench at ss_cold and ff_hot in CI (and with it
+the model's agreement row), ota1's gain at the swing edge at ff 85 C with VDDA at 1.14 V, and the
+sequencer bench and flow of milestone three. Everything open is in `signoff/pending`, with its
+reason.
 
 Figures of the last CI run whose table is recorded here (`bash .ci/run` on a clean clone,
 2026-12-22, commit "Wake bench listed", every cell from its schematic; the first integrator
@@ -70,6 +72,28 @@ ota1_noise has no row and is not run by `signoff run`; a `signoff sim --schemati
 (an estimate from .noise) gives an input-referred white density of 38.2 nV/rtHz, a flicker
 corner of 56 kHz and chopped in-band noise of 8.3e-13 V^2.
 
+The model bench (`signoff sim signoff/dsm.toml model --corner C`, 2026-12-23) runs the block
+decks at the corner, then the model for 2^17 clocks on a -6 dBFS tone at 97.66 Hz (seed 1), and
+reads the SNDR in the 500 Hz band (`tools/sndr.py`). Its noise is an estimate from .noise and the
+kT/C of the netlist's Cs1 (sc1 extracted). The parameters and their sources are in
+`doc/design.md`.
+
+| figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cs1 a side (pF, extracted) | 0.507 | 0.557 | 0.458 |
+| ota1 white noise (nV/rtHz, .noise) | 39.0 | 43.9 | 37.9 |
+| int1 loop crossover (MHz) | 5.19 | 5.10 | 6.27 |
+| input noise a sample (uV rms) | 212 | 206 | 240 |
+| SNR of the noise terms alone (dB) | 91.5 | 91.8 | 90.5 |
+| sndr_db (row 84, stretch 88) | 91.40 | 91.60 | 90.44 |
+
+Each corner costs about 2 CPU-minutes, two decks at a time. With the planted fault
+`tests/faults/cs1_quarter_unit.patch` (the array's unit drawn at 1.6 um, Cs1 36 fF a side) the
+same bench read 81.23 dB at tt on a scratch copy, so the sndr row fails. The model part of the dc
+bench alone (`tools/dc.py --model-only` at tt) read -0.39990, +0.10010 and +0.50005 FS; against
+the transistors' -0.4001, +0.10005 and +0.5001 of the last dc run at tt that is about 0.02 %FS. The dc bench itself has not been run with
+the model yet.
+
 Crossings of the corners (`make crossings`, outside CI, 2026-12-22) are recorded in
 `doc/crossings.md`: 34 of 36 runs completed; ota1's swing-edge gain at ff 85 C 1.14 V and the
 offset bench at ss 0 C miss.
@@ -96,6 +120,8 @@ every setting stopped within 40 clocks (doc/failures.md).
 - `make test` is what CI runs (`bash .ci/run`): lint, unit tests, `signoff run` on each
   configuration in `signoff/`, then the pending list.
 - `make bench B=bias_start C=ss_cold` runs one bench at one corner.
+- `make bench B=model C=tt` runs the model bench at one corner (about 2 CPU-minutes), and
+  `python3 tools/sndr.py BITS --tone HZ` reads the SNDR of any bitstream file.
 - `make crossings` runs each block's bench at the crossings of the corners (doc/crossings.md),
   and `make plots` redraws the committed pictures; both stay outside CI.
 
@@ -109,9 +135,11 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 
 - `circuits/` leaf cells (one a file) and the levels above (`dsm_core.spice`)
 - `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro
-- `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim
+- `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim;
+  `rtl/dsm_model.sv` the real-number model, run by `benches/model_tb.sv`
 - `layout/` the drawing scripts of the first integrator and the bias (KLayout, IHP's PCells)
-- `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures, the
+- `tools/` loop equations, sinc2 mean, SNDR, the model's parameters, runner and bench, the dc
+  bench's driver, the wake bench's figures, the
   whole-circuit benches' clock, the crossing runs and the layout picture
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
 - `signoff/` the configurations (`dsm.toml` the macro, `int1.toml` the drawn cells), the lock's

@@ -47,3 +47,39 @@ SP > SN discharges the p side first, so op falls and the decision is D = 1. Two 
 load op and on and set or reset a NOR latch on VDDD, which holds D while the comparator resets.
 The DAC select lines are NAND gates of P2 with the latch outputs: Q can be high only while QB is
 low, so DP and DN are never high together.
+
+## Real-number model
+
+The model in `rtl/dsm_model.sv` is the loop of the plan written out once a clock: at each CLK
+fall it decides v = sign(u + a1 x1 + a2 x2) and moves both integrators, as the comparator and the
+P2 transfer do in the circuit, so the bit is steady at the next CLK rise. Each term that the
+circuit adds comes from a block run at the same corner (`tools/model_params.py`), never from a
+typed-in value:
+
+| parameter | meaning | taken from |
+|---|---|---|
+| C1, C2 | integrator coefficients Cs/Ci | the netlist's capacitors (sc1 extracted, sc2), each cap_cmim size measured in ngspice at the corner, extracted wiring between the plates added |
+| A1, A2 | adder weights Cf1/Cfu, Cf2/Cfu | ffsum's capacitors, likewise |
+| GAIN1, GAIN2 | OTA gain near zero output | `ota_gain_db` of int1_loop (P2, chopper A) and int2_loop |
+| GAIN1_SWING, GAIN2_SWING, SWING1, SWING2 | OTA gain at the swing edge, and that swing | `ota_gain_swing_db` and the output level it was read at |
+| TAU1, TAU2 | closed-loop time constant of the transfer | 1 / (2 pi ugf) of the same loop benches |
+| SLEW1, SLEW2 | slew rate | steepest slope of x1 in int1_settle's largest step, of x2 in int2_loop's two transfers |
+| NOISE | input noise a sample (rms) | 4kT/Cs1, plus ota1_noise's white density over the loop's noise bandwidth (pi/2 ugf), plus the flicker noise left at fs/2 after chopping |
+| VOS | residual input offset | `vos_uv` of the offset bench (dc agreement only) |
+| VOS_COMP | comparator offset, referred to y | `benches/quant_offset.sp` times the adder's total over Cfu |
+
+The integrator update is that of a switched-capacitor integrator with OTA gain A,
+x[n+1] = ((1 + 1/A) x[n] + c in[n]) / (1 + (1 + c)/A), with 1/A moving from its value near zero
+to its value at the swing edge as (x / swing)^2, and the state clipped at that swing. Beyond it
+the OTA's gain has not been measured, so the model stops there rather than guess. The step is
+reached in 0.9 us by slewing first and then settling exponentially.
+
+Devices are silent in an ngspice transient, so the noise is an estimate from .noise and kT/C,
+drawn from a seeded Gaussian (splitmix64 and Box-Muller), and a run is repeatable for a given
+SEED. The offset deck is left out of the SNDR run because the offset is a DC term outside the
+band, and because it stops resolving the offset once Cs1 is far too small (as with the planted
+fault `tests/faults/cs1_quarter_unit.patch`). The dc bench runs it for its agreement figure.
+
+Parameters reach the model through `benches/model_tb.sv` as `iverilog -Pmodel_tb.NAME=VALUE`
+(`tools/model_run.py`), so each run compiles its own bench. With the defaults the model is the
+ideal loop and gives the same bits as `tools/loop.py`.

@@ -159,3 +159,19 @@ chopper should have removed, varies with sigma about 220 uV. A schematic run wit
 chopper's PMOS cut from 8u to 2u (for diagnosis only) still read sigma 267 uV, so the input
 chopper's charge injection is not the main term. The unchopped switches of sc1 and the
 cascodes and boosters outside the output chopper are the next suspects. Not fixed yet.
+
+## Integrator reset too slow for one clock at ss_cold
+
+The offset bench failed its step checks at ss 0 C 1.14 V: after one clock of reset between its
+segments x1 still held about a fifth of its last value (-49 mV of -0.25 V), so the next segment
+stepped from there. The reset switches of sc1 take Ci1's charge to VCM with a time constant of
+about 1.2 us at that corner, where both devices of a TG at VCM barely conduct. The bench now
+resets for three clocks (2.3 mV left), and with it the offset deck passes at ss_cold. Not fixed in
+the circuit: the sequencer's overload reset of one clock (review L5) must allow for it.
+
+## Quantizer decisions near zero went either way
+
+`benches/quant_offset.sp` ramps SP - SN through the comparator's trip point. With trapezoidal
+steps, or gear at reltol 1e-3, decisions at a few millivolts came out on the wrong side at random
+and once stopped with "timestep too small", the latch numerics of the whole-circuit runs again.
+Gear at reltol 1e-4 with 1 fF on every node gave one clean step, between -40 uV and 0 at tt.
