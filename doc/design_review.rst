@@ -53,7 +53,8 @@ are in the README.
      - serious
      - Asynchronous clear of every flop by PD.
      - ``bias_start`` 10 ns, 200 ns and 1 us pulses: run, met. ``wake`` 10 ns and 1 us pulses:
-       run, met. ``seq_tb`` at each clock phase: open (milestone three).
+       run, met. ``seq_tb``, pulses at six points of the clock period while running and while
+       waking: run with the loop equations standing in for the model, met.
    * - L4
      - Power-down current read in a wrong state.
      - serious
@@ -65,7 +66,9 @@ are in the README.
      - serious
      - Loop equations give the stable range (0.77 FS) and run lengths; overload detector in the
        sequencer (milestone three).
-     - ``make loop``: run. Detector, model clipping and the 0.9 FS transistor run: open.
+     - ``make loop``: run. Detector in ``rtl/seq.sv`` (K = 20): ``seq_tb`` sees it trip at 1.0 FS
+       of each sign and READY return at half scale, met. Model clipping and the 0.9 FS
+       transistor run: open.
    * - B1
      - OTA1 slew: a 2 uA tail cannot settle a 0.5 V virtual-ground step at ss_cold.
      - serious
@@ -113,7 +116,8 @@ are in the README.
        stable limit (``tools/loop.py``: ``++-+++++++-`` at 0.7 FS from rest).
      - normal
      - K above the longest run within the stable range (14) with margin.
-     - Known-answer test in ``tests/test_loop.py``; seq_tb check in milestone three (open).
+     - Known-answer test in ``tests/test_loop.py``. ``seq_tb`` holds +0.77 and -0.77 FS for
+       20,000 clocks each and steps between them and 0 with no reset (longest run 11): met.
    * - Case 2
      - The drawn int1 read 4 to 6 mV of offset: its routing coupled OUTN, IB and VBC onto one
        input gate and not the other.

@@ -1,45 +1,49 @@
-// seq: wake-up sequencer of the fresh-wake delta-sigma macro, its only logic (VDDD, 1.14-1.26 V).
+// seq: wake-up sequencer and overload detector, the only logic of the fresh-wake macro.
 //
-// bias_en follows !pd combinationally. Every flop is cleared asynchronously while pd is high or
-// the bias is not yet good (!bok): a power-on reset at supply ramp (review L2), and a PD pulse of
-// any length restarts the whole sequence and drops READY within a gate delay (L3).
-// After the clear ends, bok is synchronised by two flops; then the integrators stay in reset for
-// N_BIAS clocks, after which int_rst falls and chopping (chop_en) and the clock phases (clk_en)
-// start; N_BLANK clocks later READY rises (L1: READY never precedes a good bias).
-// Timing from PD release (plan section 5): READY at t_BOK + (2 + N_BIAS + N_BLANK) Ts.
-//
-// Not built yet (milestone three, listed in signoff/pending): the overload detector on d. Its rule,
-// from the second review of the plan: K equal bits in a row must exceed the longest run of equal
-// bits at any DC input or step within the stable range (tools/loop.py: 14 at the 0.77 FS limit),
-// with margin for circuit errors, so that a valid input never resets the loop.
+// Every flop is cleared while pd is high or the bias is not good, so a supply ramp or a PD pulse of
+// any length restarts the sequence and drops READY at once. After the clear we synchronise bok,
+// hold the integrators in reset for N_BIAS clocks and raise READY N_BLANK clocks after their
+// release. While the loop runs, K equal bits of d in a row reset the integrators for one clock,
+// and READY stays low through that clock and the N_BLANK clocks after it, as at wake-up.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module seq #(
-    parameter int N_BIAS  = 1,  // clocks of integrator reset after the synchronised BOK
-    parameter int N_BLANK = 3   // blank clocks after the reset is released, before READY
+    parameter int N_BIAS  = 1,
+    parameter int N_BLANK = 3,
+    // Runs of equal bits reach 14 within the stable range of the ideal loop (0.77 FS and steps
+    // across it) and stay there with 10% coefficient errors. 20 leaves 6 bits for circuit errors
+    // and still trips on DC inputs above 0.86 to 0.88 FS.
+    parameter int K       = 20
 ) (
-    input  logic clk,      // CLK pin, 512 kHz; the sequence advances on its rising edge
-    input  logic pd,       // power-down, high = asleep, asynchronous
-    input  logic bok,      // bias good from the bias cell, asynchronous
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic d,        // bitstream; read by the overload detector of milestone three
-    /* verilator lint_on UNUSEDSIGNAL */
-    output logic bias_en,  // bias enable
-    output logic int_rst,  // integrators in reset (high)
-    output logic chop_en,  // chopper running
-    output logic clk_en,   // clock phases running
-    output logic ready     // conversion valid
+    input  logic clk,
+    input  logic pd,
+    input  logic bok,
+    input  logic d,
+    output logic bias_en,
+    output logic int_rst,
+    output logic chop_en,
+    output logic clk_en,
+    output logic ready
 );
     localparam int W = $clog2(N_BIAS + N_BLANK + 1) + 1;
+    localparam int R = $clog2(K + 1);
 
-    logic       clear;     // asynchronous clear of every flop
-    logic [1:0] bok_sync;  // two-flop synchroniser of bok
-    logic [W-1:0] count;   // clocks since the synchronised bok
-    logic       run;       // integrator reset released
+    logic         clear;
+    logic [1:0]   bok_sync;
+    logic [W-1:0] count;     // clocks since the synchronised bok or the last overload
+    logic         run;       // integrator reset released
+    logic         flush;     // one-clock integrator reset after an overload
+    logic         d_last;
+    logic [R-1:0] same;      // equal bits in a row, ending with d_last
+    logic         overload;
 
     assign bias_en = ~pd;
     assign clear   = pd | ~bok;
+
+    // The bit of the reset clock is not counted, so a run starts again from the first bit
+    // that the restarted loop makes.
+    assign overload = run && !flush && same == R'(K - 1) && d == d_last;
 
     always_ff @(posedge clk or posedge clear) begin
         if (clear) begin
@@ -47,15 +51,29 @@ module seq #(
             count    <= '0;
             run      <= 1'b0;
             ready    <= 1'b0;
+            flush    <= 1'b0;
+            d_last   <= 1'b0;
+            same     <= '0;
         end else begin
             bok_sync <= {bok_sync[0], 1'b1};
-            if (bok_sync[1] && count != W'(N_BIAS + N_BLANK)) count <= count + 1'b1;
+            flush    <= overload;
+            d_last   <= d;
+
+            // wake-up count, taken back to the reset's release by an overload
+            if (overload) count <= W'(N_BIAS - 1);
+            else if (bok_sync[1] && count != W'(N_BIAS + N_BLANK)) count <= count + 1'b1;
             if (bok_sync[1] && count == W'(N_BIAS - 1)) run <= 1'b1;
-            if (bok_sync[1] && count == W'(N_BIAS + N_BLANK - 1)) ready <= 1'b1;
+            if (overload) ready <= 1'b0;
+            else if (bok_sync[1] && count == W'(N_BIAS + N_BLANK - 1)) ready <= 1'b1;
+
+            // run of equal bits
+            if (!run || flush || overload) same <= '0;
+            else if (same != '0 && d == d_last) same <= same + 1'b1;
+            else same <= R'(1);
         end
     end
 
-    assign int_rst = ~run;
+    assign int_rst = ~run | flush;
     assign chop_en = run;
     assign clk_en  = run;
 endmodule

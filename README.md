@@ -13,7 +13,7 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
                               | SP/SN
                             quant (StrongARM, SR latch, DAC select) ----> OUT
  clkgen: P1/P2, early phases, chopper CHA/CHB, CMPCLK     bias: IB1, IB2, BOK
- seq (rtl/seq.sv): PD, BOK, CLK -> bias_en, int_rst, chop_en, clk_en, READY
+ seq (rtl/seq.sv): PD, BOK, CLK, OUT -> bias_en, int_rst, chop_en, clk_en, READY
 ```
 
 ## State and results
@@ -26,7 +26,7 @@ integrator (ota1, cmfb, sc1) and the bias are drawn by script (`layout/int1.py`,
 `layout/bias.py`), pass DRC and LVS in `signoff/int1.toml`, and ota1, cmfb and sc1 are simulated
 from their extraction in `signoff/dsm.toml`. Open: the offset over mismatch, the dc bench at
 ss_cold and ff_hot in CI, ota1's gain at the swing edge at ff 85 C with VDDA at 1.14 V, and the
-model, sequencer bench and flow of milestone three. Everything open is in `signoff/pending`,
+model and the sequencer's flow of milestone three. Everything open is in `signoff/pending`,
 with its reason.
 
 Figures of the last CI run whose table is recorded here (`bash .ci/run` on a clean clone,
@@ -108,8 +108,10 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 ## Files
 
 - `circuits/` leaf cells (one a file) and the levels above (`dsm_core.spice`)
-- `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro
-- `rtl/seq.sv` the sequencer; `rtl/seq_cosim.sv` its one-vector wrapper for d_cosim
+- `benches/` ngspice decks; `benches/macro_tb.inc` is the bench around the whole macro;
+  `seq_tb.sv` and `seq_reset_tb.sv` are the sequencer's Icarus benches (tools/seq_tb.py)
+- `rtl/seq.sv` the sequencer with its overload detector (K = 20 equal bits of OUT); `rtl/seq_cosim.sv`
+  its one-vector wrapper for d_cosim
 - `layout/` the drawing scripts of the first integrator and the bias (KLayout, IHP's PCells)
 - `tools/` loop equations, sinc2 mean, the dc bench's driver, the wake bench's figures, the
   whole-circuit benches' clock, the crossing runs and the layout picture

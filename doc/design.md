@@ -47,3 +47,37 @@ SP > SN discharges the p side first, so op falls and the decision is D = 1. Two 
 load op and on and set or reset a NOR latch on VDDD, which holds D while the comparator resets.
 The DAC select lines are NAND gates of P2 with the latch outputs: Q can be high only while QB is
 low, so DP and DN are never high together.
+
+## seq
+
+The sequencer counts rising edges of CLK from the end of its clear (PD high or BOK low). Two edges
+synchronise BOK, int_rst falls with chop_en and clk_en rising at edge 2 + N_BIAS (edge 3), and
+READY rises N_BLANK edges later (edge 6). bias_en is !PD without a flop, so the bias starts while
+the sequencer is still cleared. Because every flop clears asynchronously, READY falls within a
+gate delay of PD, and a pulse of any length restarts the count.
+
+The overload detector counts equal bits of OUT in a row while the loop runs. At the K-th (K = 20)
+int_rst goes high for one clock and READY falls. The reset clock then counts as the end of a
+wake-up, so READY returns N_BLANK edges after int_rst falls and is low for N_BLANK + 1 clocks in
+all. The bit sampled at the edge that ends the reset is not counted, so a run restarts from the
+first bit of the restarted loop. The loop equations (`make loop`) give at most 14 equal bits
+within the stable range of 0.77 FS, steps across it included, and 20 still trips on DC above
+0.86 FS (0.88 FS with the integrators clipped at the 0.5 V swing). Note that a held input of
+1.0 FS trips the detector every K + 1 clocks, so READY is then low for 4 of every 21 clocks.
+
+| N_BIAS | N_BLANK | K |
+|---|---|---|
+| 1 | 3 | 20 |
+
+`benches/seq_tb.sv` checks every output against a reference sequence that it counts from the
+same edges, 1 ns after each rising edge, at each falling edge and right after every change of
+PD, BOK or an output. The model closes the loop on d, with OUT and INT_RST 1 ns after the clock
+as in the circuit. It covers a supply ramp with BOK late, PD pulses of 1 ns, 100 ns and 1 us
+started at six points of the clock period (2 ns after the rise, mid-high, 2 ns either side of
+the fall, mid-low, 2 ns before the next rise), the same pulses during the wake-up, 20,000 clocks
+at each of +0.77 and -0.77 FS with steps between them and 0, and 1.0 FS of each sign followed
+by half scale. BOK follows PD in the bench with 300 ns to rise and 50 ns to fall, so a 1 ns
+pulse leaves it high. `benches/seq_reset_tb.sv` drives seq_cosim from unknown inputs and counts
+every output bit that is X or Z at each look after PD first rises (unknown_outputs). Both run
+from `python3 tools/seq_tb.py`, the seq_tb bench of `signoff/dsm.toml`. We keep them in
+`benches/` with the decks, so that `rtl/` holds only the design and its model.
