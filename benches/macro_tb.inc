@@ -31,10 +31,9 @@ rpd pd_s PD 50
 * ---- the sequencer in co-simulation (Icarus through d_cosim) ----
 * Input bridges at half VDDD, 0.5 ns late. With 1 ns the CLK event (1 ns to the threshold plus
 * 1 ns) falls on the pulse's own corner, and the step collapses ("timestep too small").
-* The bitstream input d is held low: a bridge on OUT stopped the run at comparator edges, and
-* the sequencer reads d only in its overload detector, which is not built yet.
-aseq_in [CLK PD BOK dlow] [clk_d pd_d bok_d out_d] seq_adc
-vdlow dlow 0 0
+* d is the macro's OUT, which the overload detector reads: a tied d would look like a run of
+* equal bits and reset the integrators every K clocks.
+aseq_in [CLK PD BOK OUT] [clk_d pd_d bok_d out_d] seq_adc
 .model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.5n fall_delay=0.5n
 aseq [clk_d pd_d bok_d out_d] [bias_en_d int_rst_d chop_en_d clk_en_d ready_d] seqm
 aseq_out [bias_en_d int_rst_d chop_en_d clk_en_d ready_d] [bias_en_a int_rst_a chop_en_a clk_en_a ready_a] seq_dac
