@@ -78,8 +78,9 @@ are in the README.
      - Charge injection of the sampling switches is not chopped and becomes offset.
      - serious
      - Top-plate switches near minimum; offset budget 60 uV injection, 25 uV chopper residue.
-     - ``offset``, 30 samples on the extracted int1: 83 and -82 uV with no mismatch in the two
-       chopper alignments, but 1043 uV as mean plus three sigma over mismatch. Open.
+     - ``offset``, 30 samples on the extracted int1: 1043 uV as mean plus three sigma while the
+       cascodes and boosters sat outside the output chopper; 194 uV with the output chopper after
+       the cascodes, a cascoded input pair and 2u input chopper switches (doc/failures.md). Open.
    * - B3
      - The whole-circuit dc bench may take 48 minutes a corner.
      - serious
@@ -109,8 +110,9 @@ are in the README.
      - The chopper flop keeps its state through reset, so chopping may start in state B.
      - normal
      - clkgen clears the flop to state A while CHEN is low.
-     - No bench checks the start state now: the offset bench drives the chopper lines itself.
-       Open.
+     - ``chop_start`` (clkgen with the sequencer's enables, a stop in state B): project row
+       ``chop_start_state`` met at three corners; with the clear devices taken out it reads 0.
+       Closed.
    * - Case 1
      - The overload detector's K equal to a normal run length resets valid inputs near the
        stable limit (``tools/loop.py``: ``++-+++++++-`` at 0.7 FS from rest).
@@ -131,3 +133,9 @@ are in the README.
      - 1 fF from every node (cshunt) and dense time points along each clock edge; the dc bench
        also uses gear steps.
      - ``wake`` at three corners and ``dc`` at tt: run. Closed.
+   * - Case 4
+     - sc1's reset TGs clear Ci1 with a time constant of about 1.2 us at ss 0 C, so the
+       overload detector's one-clock reset leaves about a fifth of x1.
+     - normal
+     - None yet; the offset bench resets for three clocks between its segments.
+     - ``offset`` at ss_cold with one clock of reset failed its step checks. Open.
