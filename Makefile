@@ -6,7 +6,7 @@
 #                   then the pending list
 #   make loop       the loop equations' report (tools/loop.py)
 #   make bench B=x  one bench at one corner (C, default tt) while working
-#   make plots      the committed pictures (doc/int1_layout.png, doc/seq_layout.png)
+#   make plots      the committed pictures (the datasheet's plots and the two layouts)
 #   make crossings  each block's bench at the crossings of the corners (doc/crossings.md)
 #   make flow       the sequencer through the stock ORFS flow, routed and timed (build/seq_flow)
 
@@ -33,10 +33,22 @@ gds:
 crossings: all
 	$(PYTHON) tools/crossings.py
 
-# the committed pictures, made outside CI
-plots: gds flow
+# the committed pictures, made outside CI; the three runs are made once and kept (rm -r to redo)
+PLOT_RUNS := build/signoff/model_tt/spec/table.md build/signoff/wake_tt/spec/table.md \
+	build/signoff/int1_loop_tt/spec/table.md
+plots: gds flow $(PLOT_RUNS)
+	$(PYTHON) tools/plots.py
 	$(PYTHON_EXE) tools/plot_layout.py build/gds/int1_core.gds doc/int1_layout.png 1200
 	$(PYTHON_EXE) tools/plot_layout.py build/seq_flow/results/ihp-sg13g2/seq/base/6_final.gds doc/seq_layout.png 700
+
+build/signoff/model_tt/spec/table.md: | gds
+	signoff sim signoff/dsm.toml model --corner tt --out build/signoff/model_tt
+
+build/signoff/wake_tt/spec/table.md: | build/seq.vvp build/clock.inc gds
+	signoff sim signoff/dsm.toml wake --corner tt --out build/signoff/wake_tt
+
+build/signoff/int1_loop_tt/spec/table.md: | gds
+	signoff sim signoff/int1.toml int1_loop --corner tt --out build/signoff/int1_loop_tt
 
 # the wake bench's clock
 build/clock.inc: tools/clock.py

@@ -152,6 +152,8 @@ rtie_s2n s2n vcm {rtie}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn) v(cmc) v(vbc) v(vgp) v(vgn) v(vcm)
 
 * figures are worst cases over the four states
@@ -322,6 +324,10 @@ while k < nrun
   let tl = (tv * ti - 1) / (tv + ti + 2)
   let tdb = db(tl)
   let tph = 180 / pi * cph(tl)
+  * P2 A for the datasheet plot
+  if k eq 0
+    wrdata int1_loop_ac.txt tdb tph
+  end
   let n = length(tdb)
   let cr = (tdb[0, n - 2] ge 0) and (tdb[1, n - 1] lt 0)
   let iv = vector(n - 1)

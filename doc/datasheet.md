@@ -1,0 +1,253 @@
+# fresh-wake datasheet
+
+fresh-wake is a telemetry ADC macro on IHP SG13G2. It is a second-order CIFF delta-sigma
+modulator (NTF (1 - z^-1)^2) clocked at 512 kHz with an oversampling ratio of 512, so its band is
+500 Hz. It digitises one die-sense or rail-current channel for the power manager, which keeps it
+powered down and wakes it a few times a second. The first integrator is chopper-stabilised: its
+fully differential folded-cascode OTA (ota1) has input and output choppers that toggle at fs/2
+inside the non-overlap gap. The second integrator, the passive feedforward adder (weights 1 : 8 :
+8), the 1-bit StrongARM quantizer, the constant-gm bias and the clock generator are plain.
+
+The macro delivers a bitstream. Decimation is done outside it, and a sinc3 decimator on the macro
+is later work. A small SystemVerilog sequencer (`rtl/seq.sv`) is its only logic. It starts the
+bias on a power-down release, holds the integrators in reset until the bias is good, blanks a few
+clocks and then raises READY.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | | analog supply, 1.14 to 1.26 V |
+| VDDD | supply | | supply of the clock generator, the quantizer's latch and the sequencer, 1.14 to 1.26 V, independent of VDDA |
+| VSS | supply | | common ground |
+| INP, INN | input | VDDA | differential input around 0.6 V, full scale (FS) 1 V differential peak, 0.1 to 1.1 V a side |
+| VREFP, VREFN, VCM | input | VDDA | references 1.1 V, 0.1 V and 0.6 V, so FS = VREFP - VREFN |
+| CLK | input | VDDD | conversion clock, 512 kHz, 50% duty |
+| PD | input | VDDD | power-down, high = asleep, asynchronous |
+| OUT | output | VDDD | bitstream, 1 = positive input, valid at CLK rising |
+| READY | output | VDDD | high while OUT is a valid conversion |
+
+The references and the clock come from outside the macro. The testbenches drive INP and INN
+through 1 kOhm per side, the references through 50 Ohm with 100 nF to ground, and CLK and PD
+through 50 Ohm with 2 ns edges. The macro was verified with exactly these sources.
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.14 | 1.2 | 1.26 | V |
+| junction temperature | 0 | 27 | 85 | C |
+| CLK frequency | | 512 | | kHz |
+| input common mode | | 0.6 | | V |
+| stable DC input (loop equations) | -0.77 | | 0.77 | FS |
+
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.14 V, 0 C, worst-case
+resistors, capacitors and HBTs) and ff_hot (ff devices, 1.26 V, 85 C, best-case passives). Slow
+is cold because that leaves the least headroom. A further set of crossings (ss at 85 C, ff at
+1.14 V, VDDA and VDDD at opposite ends, passives swapped against the process) is recorded in
+`doc/crossings.md`.
+
+## Normal operation
+
+While READY is high, OUT carries one bit a clock. The comparator decides on the falling edge of
+CLK, and the SR latch holds the bit until the next decision, so OUT is steady at the rising edge.
+The mean of the bitstream, taken as -1 and +1, is the input in FS. For example, a DC input of
++0.1 FS (INP 0.65 V, INN 0.55 V) gives 55% ones, and the sinc2-weighted mean of 400 clocks after
+reset reads it within 0.01 %FS on the transistors at tt.
+
+The loop is stable up to 0.77 FS of DC, with both integrator states inside their 0.5 V
+differential swing. The SNDR row is set at -6 dBFS, where the model reaches about 91 dB at every
+corner. The spectrum below is the model's at tt, with its parameters taken from block runs at the
+same corner (ota1, cmfb and sc1 extracted).
+
+![Model spectrum at tt](model_spectrum.png)
+
+Model, `signoff sim signoff/dsm.toml model --corner tt --out build/signoff/model_tt`, 2026-12-23:
+2^17 clocks, -6 dBFS at 97.66 Hz, seed 1, Hann window.
+
+SNDR follows the input level with a slope of 1 dB/dB down to -80 dBFS, so the dynamic range is
+about 97 dB. The sweep below runs the model with the parameters printed by that model bench run.
+At -6 dBFS it reads 91.05 dB against the bench's 91.07 dB because the printed parameters are
+rounded to six digits.
+
+![Model SNDR against input level](model_sndr_level.png)
+
+Model, `python3 tools/plots.py` on the run above, 2026-12-23, 2^17 clocks for each level, seed 1.
+
+| input level (dBFS) | -80 | -60 | -40 | -20 | -10 | -6 | -3 |
+|---|---|---|---|---|---|---|---|
+| SNDR (dB, model, tt) | 17.3 | 37.0 | 57.1 | 77.2 | 87.1 | 91.1 | 93.6 |
+
+## Wake-up and READY
+
+PD high puts the macro to sleep. bias_en is simply the inverse of PD, so the bias starts as soon
+as PD falls. Every flop of the sequencer clears while PD is high or the bias-good flag BOK is low.
+After the clear, the sequencer counts rising edges of CLK:
+
+1. Two edges synchronise BOK.
+2. The integrators stay in reset for N_BIAS clocks. Then int_rst falls and the chopper and the
+   clock generator start.
+3. READY rises N_BLANK clocks later.
+
+| parameter | value | meaning |
+|---|---|---|
+| N_BIAS | 1 | clocks of integrator reset after the synchronised BOK |
+| N_BLANK | 3 | clocks blanked after the reset ends |
+| K | 20 | equal bits of OUT in a row that count as an overload |
+
+The bias settles within 0.3 us, well inside the first clock, so READY comes (2 + N_BIAS +
+N_BLANK) = 6 clocks after the release, about 11.7 us against the 20 us limit, and at least 6.6 us
+after the bias is within 2% of its final value. Because the flops clear asynchronously, a PD
+pulse of any length restarts the count, and READY falls within a gate delay of PD rising. The
+power-on case is the same: PD low with the supplies ramping holds BOK low until the bias starts.
+
+![Wake bench at tt](wake.png)
+
+Transistors, `signoff sim signoff/dsm.toml wake --corner tt --out build/signoff/wake_tt`,
+2026-12-23: the whole circuit with ota1, cmfb and sc1 extracted and the sequencer in Icarus
+(d_cosim), input 0.1 FS. The record holds the supply ramp with PD low (0 to 10 us), the active
+window (40 us), power-down (60 to 104.5 us), a release 5.6 ns before a CLK rise, a second
+power-down released 10 ns after a rise (157.3 us), and PD pulses of 10 ns (185 us) and 1 us
+(210 us).
+
+WAKE_FIGURES
+
+**Overload.** A run of K = 20 equal bits means the loop has left its stable range. The sequencer
+then resets the integrators for one clock and drops READY. READY returns N_BLANK clocks after the
+reset ends, so it is low for N_BLANK + 1 = 4 clocks. Within the stable range the longest run is
+14 bits, and 20 still trips on DC inputs above 0.86 to 0.88 FS. Note that a held input of 1.0 FS
+trips the detector every 21 clocks, so READY is then low for 4 of every 21 clocks.
+
+## Power
+
+Awake, the macro draws P_ACTIVE uW from VDDA and VDDD together at tt (the wake bench's
+p_active_uw, averaged over 8 clocks at 40 us with READY high). Most of it is ota1 (23.4 uA at
+tt, 16.9 uA at ss_cold and 34.3 uA at ff_hot) and ota2 (about 5.7 uA). The co-simulated
+sequencer draws nothing in ngspice, so its own power is taken from the flow: OpenROAD estimates
+0.30 uW for the routed sequencer at the typical Liberty, with PD and BOK static and OUT toggling
+every other clock (`signoff sim signoff/dsm.toml seq_flow --corner tt`, rtl/seq.sv without the
+overload detector). The total is then about P_TOTAL uW against the 130 uW row.
+
+| figure | tt | ff_hot | limit | source |
+|---|---|---|---|---|
+| active power, VDDA and VDDD (uW) | P_ACTIVE | | max 130 at tt | wake bench, transistors |
+| sequencer power (uW) | 0.30 | | | ORFS flow estimate, typical Liberty |
+| power-down current, VDDA (uA) | I_PD_TT | 0.103 | max 1 at ff_hot (stretch 0.2) | wake bench, transistors |
+
+Asleep, PD parks every gate at a rail and every VDDA-to-VSS path crosses an off device. The
+power-down current is the VDDA current averaged over two windows of 8 clocks with CLK still
+running at the pin, and it is printed only when the two agree within 5% and the sequencer's
+outputs are low throughout. The tt figure is from the run above, and the ff_hot figure is from
+the CI run of the results table below (commit af5256b). Leakage grows steeply with temperature,
+so ff_hot is the case that sets the row.
+
+## First integrator loop
+
+The first integrator's loop must settle the charge transfer to 0.05% within 0.9 us. The plot is
+the differential loop gain of the extracted integrator in the transfer phase (P2, chopper state
+A), broken at the OTA outputs by a Middlebrook probe.
+
+![int1 loop gain](int1_loop_gain.png)
+
+Extracted ota1, cmfb, sc1 and bias, `signoff sim signoff/int1.toml int1_loop --corner tt --out
+build/signoff/int1_loop_tt`, 2026-12-23. The bench printed pm_deg = 87.55 (crossover 5.61 MHz),
+pm_p1_deg = 79.78 and pm_cm_deg = 88.49. The deck writes this state's .ac data to
+`int1_loop_ac.txt` in its run folder and prints the same figures as before.
+
+## Layout
+
+The first integrator (ota1, cmfb, sc1) and the bias are drawn by script from IHP's PCells
+(`layout/int1.py`, `layout/bias.py`, `make gds`). Cs1 is a common-centroid cap_cmim array with
+its two sides interleaved inside the Ci1 units and one ring of dummies. The core is mirrored so
+that coupling onto the two OTA inputs is balanced.
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| ota1 | 237.1 | 69.2 | 16410 |
+| sc1 | 97.3 | 142.0 | 13812 |
+| cmfb | 35.6 | 28.5 | 1015 |
+| bias | 56.2 | 82.7 | 4651 |
+| int1_core (ota1, cmfb, sc1 placed) | 390.0 | 142.0 | 55361 |
+
+These are the bounding boxes of the cells in build/gds (`make gds`, 2026-12-23). For cmfb, sc1
+and bias they equal the areas that `signoff run signoff/int1.toml` last printed. ota1 was redrawn
+after that run, and the signoff configuration has not been run on it here. Every cell passed DRC
+and LVS in that run.
+
+![Drawn first integrator](int1_layout.png)
+
+Drawn layout of int1_core (`make plots`, tools/plot_layout.py on build/gds/int1_core.gds).
+
+The other blocks (ota2, sc2, ffsum, quant, clkgen) are schematics with estimated wire loads. The
+sequencer goes through the stock ORFS flow (`make flow`): routed, it has 37 cells (673 um2, 8
+flops) on a 160 x 160 um die, with a worst setup slack of 1171.5 ns and a worst hold slack of
+0.122 ns at a 5% derate.
+
+## Results
+
+Every row of the specification and the project's own rows, at each corner. "Schematic" in the
+status means that some cell of the bench was simulated from its schematic. The model rows read
+"not measured" because that CI run predates the model bench.
+
+<!-- results table: generated by tools/results_table.py, from /work/ci-clone/build/signoff/dsm/spec, an earlier CI run (commit af5256b, ota1 before its last redesign, ota1, cmfb and sc1 extracted, the other cells from their schematics); to be regenerated from the final CI run -->
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| sndr | min 84 dB |  |  |  | not measured |
+| sndr_stretch (stretch) | min 88 dB |  |  |  | not measured (stretch) |
+| power_active | max 130 uW | 41.98 |  |  | met on the schematic |
+| pd_current | max 1 uA |  |  | 0.1032 | met on the schematic |
+| pd_current_stretch (stretch) | max 0.2 uA |  |  | 0.1032 | met on the schematic (stretch) |
+| wake_bias | max 20 us | 0.2744 | 0.308 | 0.2431 | met on the schematic |
+| wake_ready | max 20 us | 11.73 | 11.73 | 11.73 | met on the schematic |
+| offset | -100 to 100 uV | -934 / 1043 (3sigma of 30 samples) |  |  | missed on the schematic |
+| int1_pm | min 60 deg | 90.04 | 90.88 | 86.55 | met on the schematic |
+| int1_settle | max 0.05 % | 0.0003992 | 0.04893 | 0.0001597 | met on the schematic |
+| int1_cm_pm | min 45 deg | 88.83 | 89.97 | 88.79 | met on the schematic |
+| int2_pm | min 60 deg | 83.53 | 95.34 | 79.22 | met on the schematic |
+| int2_cm_pm | min 45 deg | 80.98 | 81.53 | 80.81 | met on the schematic |
+| bias_start | max 10 us | 0.2306 | 0.259 | 0.1983 | met on the schematic |
+| bias_level | min 0.1 uA | 0.9801 | 0.7464 | 1.4 | met on the schematic |
+| dc_typical | max 0.5 %FS | 0.01 |  |  | met on the schematic |
+| dc | max 0.5 %FS |  |  |  | not measured |
+| model_agreement | max 0.5 %FS |  |  |  | not measured |
+| seq_bench | max 0 |  |  |  | not measured |
+| seq_reset | max 0 |  |  |  | not measured |
+| seq_route | max 0 |  |  |  | not measured |
+| seq_setup | min 0 ns |  |  |  | not measured |
+| seq_hold | min 0 ns |  |  |  | not measured |
+| int1_pm_p1 | min 60 deg | 83.38 | 84.36 | 82.69 | met on the schematic |
+| ready_after_bias | min 2 us | 8.581 | 8.581 | 6.628 | met on the schematic |
+| int1_gain_swing | min 60 dB | 69.51 | 64.89 | 68.14 | met on the schematic |
+| int1_gain_swing_low_supply | min 60 dB |  |  | 45.49 (vdd=1.14) | missed on the schematic |
+| int2_gain_swing | min 50 dB | 60.92 | 60.92 | 59.02 | met on the schematic |
+| int2_gain_swing_low_supply | min 50 dB |  |  | 53.35 (vdd=1.14) | met on the schematic |
+
+<!-- end of the generated results table -->
+
+The model bench at every corner:
+
+MODEL_TABLE
+
+## Open items
+
+The list with the reasons is `signoff/pending`. In plain words:
+
+- **Offset.** The untrimmed offset of the extracted first integrator is 194 uV as |mean| + 3
+  sigma over 30 mismatch samples at tt, against 100 uV. With no mismatch it is 34 and -33 uV in
+  the two alignments of the DAC bit to the chopper. What is left is the mismatch of the input
+  chopper and the sc1 switches, and the alignment term. Three attempts are recorded in
+  `doc/failures.md`.
+- **ota1 gain at low supply.** At ff, 85 C with VDDA at 1.14 V, ota1's gain at the 0.5 V swing
+  edge is 53.7 dB on the extracted integrator, against 60 dB (73.1 dB at 1.26 V). At that corner
+  the folding sources and the PMOS cascode cannot both keep their headroom.
+- **DC accuracy at ss_cold and ff_hot.** CI runs the dc bench at tt only, because three 400-clock
+  runs of the whole circuit cost about 145 CPU-minutes a corner. Outside CI, ss_cold read within
+  0.005 %FS. ff_hot has not been run on the current netlist.
+- **Model agreement.** The dc bench prints the model's agreement but has not been run with it.
+  The model part alone at tt agrees with the last transistor run within about 0.02 %FS.
+- **Supply currents above the plan.** ota1 draws 23.4 uA at tt against the plan's 12 uA, and
+  ota2 about 5.7 uA against 5 uA. The active power stays well inside its row.
+- **Crossings.** The offset bench at ss 0 C 1.14 V with the passives swapped has not been
+  repeated since its reset was lengthened, and two crossing runs (wake with VDDA 1.14 V and VDDD
+  1.26 V, int1_settle with the supplies the other way round) stopped with "timestep too small".
