@@ -265,33 +265,40 @@ def sndr_against_level(run, out, work):
 
 # wake-up
 
-def wake_plot(run, out):
+def wake_plot(run, out, window=None, average_over=0.25):
+    """The wake record, whole or over window (start, stop in seconds); the currents are averaged
+    over average_over clocks."""
     folder = Path(run) / "spec/wake/tt"
     w = read_wrdata(folder / "wake.txt", WAKE_NAMES)
     t = w["time"]
+    start, stop = window or (t[0], t[-1])
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start}..{stop} lies outside the wake record")
     date = run_date(folder / "wake.txt")
-    figure = Figure(820, 560, "Wake bench at tt: VDDA current, bias current, PD and READY",
+    what = "whole record" if window is None else f"{start * 1e6:.0f} to {stop * 1e6:.0f} us"
+    figure = Figure(820, 560, f"Wake bench at tt, {what}: VDDA current, bias current, PD and READY",
                     f"whole circuit on transistors, int1 extracted, sequencer in Icarus: signoff sim "
                     f"signoff/dsm.toml wake --corner tt, {date}")
-    span = (0, t[-1] * 1e6)
-    edges = np.arange(t[0], t[-1], model_params.FS ** -1 / 4)
-    average = window_averages(t, w["idda"], edges)
-    top = Panel(figure, (80, 40, 790, 220), span, (-5, 60), ylabel="VDDA (uA)", xticks=False)
-    top.curve(np.repeat(edges, 2)[1:-1] * 1e6, np.repeat(average, 2), colour=COLOURS[0], width=1)
-    top.label(span[1] * 0.01, 52, "VDDA current, averaged over each quarter clock (uA)", colour=COLOURS[0])
+    span = (start * 1e6, stop * 1e6)
+    left = span[0] + 0.01 * (span[1] - span[0])
+    edges = np.arange(start, stop, average_over / model_params.FS)
+    steps = np.repeat(edges, 2)[1:-1] * 1e6
+    clocks = f"{average_over / model_params.FS * 1e9:.0f} ns"
 
-    middle = Panel(figure, (80, 235, 790, 365), span, (0, 1.2), ylabel="IB1 (uA)", xticks=False)
-    tt, low, high = envelope(t, np.abs(w["ib"]), 700, t[0], t[-1])
-    middle.curve(tt * 1e6, high, colour=COLOURS[2])
-    middle.label(span[1] * 0.01, 1.05, "bias current into ota1 (uA)", colour=COLOURS[2])
+    top = Panel(figure, (80, 40, 790, 220), span, (-5, 60), ylabel="VDDA (uA)", xticks=False)
+    top.curve(steps, np.repeat(window_averages(t, w["idda"], edges), 2), colour=COLOURS[0], width=1)
+    top.label(left, 52, f"VDDA current, averaged over {clocks}", colour=COLOURS[0])
+
+    middle = Panel(figure, (80, 235, 790, 365), span, (0, 1.6), ylabel="IB1 (uA)", xticks=False)
+    middle.curve(steps, np.repeat(window_averages(t, np.abs(w["ib"]), edges), 2), colour=COLOURS[2])
+    middle.label(left, 1.4, f"bias current into ota1, averaged over {clocks}", colour=COLOURS[2])
 
     bottom = Panel(figure, (80, 380, 790, 500), span, (-0.1, 1.4), xlabel="time (us)", ylabel="logic (V)")
-    tt, _, high = envelope(t, w["pd"], 1400, t[0], t[-1])
-    bottom.curve(tt * 1e6, high, colour=COLOURS[1])
-    tt, _, high = envelope(t, w["ready"], 1400, t[0], t[-1])
-    bottom.curve(tt * 1e6, high * 0.9, colour=COLOURS[0])
-    bottom.label(span[1] * 0.01, 1.3, "PD", colour=COLOURS[1])
-    bottom.label(span[1] * 0.05, 1.3, "READY (drawn at 0.9 of its level)", colour=COLOURS[0])
+    for name, scale, colour in (("pd", 1.0, COLOURS[1]), ("ready", 0.9, COLOURS[0])):
+        tt, _, high = envelope(t, w[name], 1400, start, stop)
+        bottom.curve(tt * 1e6, high * scale, colour=colour)
+    bottom.label(left, 1.28, "PD", colour=COLOURS[1])
+    bottom.label(left + 0.05 * (span[1] - span[0]), 1.28, "READY (drawn at 0.9 of its level)", colour=COLOURS[0])
     figure.save(out)
 
 
@@ -351,6 +358,7 @@ def main(argv=None):
             sndr_against_level(args.model, out / "model_sndr_level.png", ROOT / "build/plots")
         if "wake" in chosen:
             wake_plot(args.wake, out / "wake.png")
+            wake_plot(args.wake, out / "wake_release.png", (102e-6, 120e-6), average_over=1 / 16)
         if "loop" in chosen:
             unity, margin = loop_plot(args.loop, out / "int1_loop_gain.png")
             print(f"loop: unity {unity / 1e6:.3f} MHz, pm_deg = {margin:.2f}")

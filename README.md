@@ -158,5 +158,6 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
 - `signoff/` the configurations (`dsm.toml` the macro, `int1.toml` the drawn cells), the lock's
   copies of the limits, and the pending list
-- `doc/design_review.rst` the review table; `doc/failures.md` design failures; `doc/design.md`
+- `doc/datasheet.md` the datasheet, with its plots from `make plots` (tools/plots.py) and its results
+  table from `tools/results_table.py`; `doc/design_review.rst` the review table; `doc/failures.md` design failures; `doc/design.md`
   notes on the bias, the CMFB and the quantizer; `doc/crossings.md` the crossing runs

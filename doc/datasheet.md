@@ -1,12 +1,12 @@
 # fresh-wake datasheet
 
-fresh-wake is a telemetry ADC macro on IHP SG13G2. It is a second-order CIFF delta-sigma
-modulator (NTF (1 - z^-1)^2) clocked at 512 kHz with an oversampling ratio of 512, so its band is
-500 Hz. It digitises one die-sense or rail-current channel for the power manager, which keeps it
-powered down and wakes it a few times a second. The first integrator is chopper-stabilised: its
-fully differential folded-cascode OTA (ota1) has input and output choppers that toggle at fs/2
-inside the non-overlap gap. The second integrator, the passive feedforward adder (weights 1 : 8 :
-8), the 1-bit StrongARM quantizer, the constant-gm bias and the clock generator are plain.
+fresh-wake is a telemetry ADC macro on IHP SG13G2. It is a second-order CIFF delta-sigma modulator
+(NTF (1 - z^-1)^2) clocked at 512 kHz with an oversampling ratio of 512, so its band is 500 Hz. It
+digitises one die-sense or rail-current channel for the power manager, which keeps it powered down
+and wakes it a few times a second. The first integrator is chopper-stabilised. Its fully
+differential folded-cascode OTA (ota1) has input and output choppers that toggle at fs/2 inside the
+non-overlap gap. The second integrator, the passive feedforward adder (weights 1 : 8 : 8), the
+1-bit StrongARM quantizer, the constant-gm bias and the clock generator are plain.
 
 The macro delivers a bitstream. Decimation is done outside it, and a sinc3 decimator on the macro
 is later work. A small SystemVerilog sequencer (`rtl/seq.sv`) is its only logic. It starts the
@@ -29,7 +29,7 @@ clocks and then raises READY.
 
 The references and the clock come from outside the macro. The testbenches drive INP and INN
 through 1 kOhm per side, the references through 50 Ohm with 100 nF to ground, and CLK and PD
-through 50 Ohm with 2 ns edges. The macro was verified with exactly these sources.
+through 50 Ohm with 2 ns edges. The macro has been verified with these sources only.
 
 ## Operating conditions
 
@@ -55,15 +55,16 @@ The mean of the bitstream, taken as -1 and +1, is the input in FS. For example, 
 +0.1 FS (INP 0.65 V, INN 0.55 V) gives 55% ones, and the sinc2-weighted mean of 400 clocks after
 reset reads it within 0.01 %FS on the transistors at tt.
 
-The loop is stable up to 0.77 FS of DC, with both integrator states inside their 0.5 V
-differential swing. The SNDR row is set at -6 dBFS, where the model reaches about 91 dB at every
-corner. The spectrum below is the model's at tt, with its parameters taken from block runs at the
+The loop is stable up to 0.77 FS of DC, with both integrator states inside their 0.5 V differential
+swing. The SNDR row is set at -6 dBFS, where the model reaches 90.2 to 91.1 dB over the three
+corners. The spectrum below is the model's at tt, with its parameters taken from block runs at the
 same corner (ota1, cmfb and sc1 extracted).
 
 ![Model spectrum at tt](model_spectrum.png)
 
-Model, `signoff sim signoff/dsm.toml model --corner tt --out build/signoff/model_tt`, 2026-12-23:
-2^17 clocks, -6 dBFS at 97.66 Hz, seed 1, Hann window.
+From the model, run by `signoff sim signoff/dsm.toml model --corner tt --out
+build/signoff/model_tt` on 2026-12-23 with 2^17 clocks, a -6 dBFS tone at 97.66 Hz, seed 1 and a
+Hann window.
 
 SNDR follows the input level with a slope of 1 dB/dB down to -80 dBFS, so the dynamic range is
 about 97 dB. The sweep below runs the model with the parameters printed by that model bench run.
@@ -72,7 +73,8 @@ rounded to six digits.
 
 ![Model SNDR against input level](model_sndr_level.png)
 
-Model, `python3 tools/plots.py` on the run above, 2026-12-23, 2^17 clocks for each level, seed 1.
+From the model, run by `python3 tools/plots.py` with the parameters of the run above on 2026-12-23,
+2^17 clocks for each level, seed 1.
 
 | input level (dBFS) | -80 | -60 | -40 | -20 | -10 | -6 | -3 |
 |---|---|---|---|---|---|---|---|
@@ -95,22 +97,37 @@ After the clear, the sequencer counts rising edges of CLK:
 | N_BLANK | 3 | clocks blanked after the reset ends |
 | K | 20 | equal bits of OUT in a row that count as an overload |
 
-The bias settles within 0.3 us, well inside the first clock, so READY comes (2 + N_BIAS +
-N_BLANK) = 6 clocks after the release, about 11.7 us against the 20 us limit, and at least 6.6 us
-after the bias is within 2% of its final value. Because the flops clear asynchronously, a PD
-pulse of any length restarts the count, and READY falls within a gate delay of PD rising. The
-power-on case is the same: PD low with the supplies ramping holds BOK low until the bias starts.
+The bias settles within 0.3 us, well inside the first clock, so READY comes (2 + N_BIAS + N_BLANK)
+= 6 clocks after the release, about 11.7 us against the 20 us limit. READY must come at least 2 us
+after the bias is within 2% of its final value, and the least margin seen is 6.6 us (ff_hot, CI run
+of the results table). Because the flops clear asynchronously, a PD pulse of any length restarts
+the count, and READY falls within a gate delay of PD rising. The power-on case works the same way.
+With PD low while the supplies ramp, BOK stays low until the bias has started.
 
 ![Wake bench at tt](wake.png)
 
-Transistors, `signoff sim signoff/dsm.toml wake --corner tt --out build/signoff/wake_tt`,
-2026-12-23: the whole circuit with ota1, cmfb and sc1 extracted and the sequencer in Icarus
-(d_cosim), input 0.1 FS. The record holds the supply ramp with PD low (0 to 10 us), the active
-window (40 us), power-down (60 to 104.5 us), a release 5.6 ns before a CLK rise, a second
-power-down released 10 ns after a rise (157.3 us), and PD pulses of 10 ns (185 us) and 1 us
-(210 us).
+![Wake-up after the first release](wake_release.png)
 
-WAKE_FIGURES
+From the transistors, run by `signoff sim signoff/dsm.toml wake --corner tt --out
+build/signoff/wake_tt` on 2026-12-23. The whole circuit is simulated with ota1, cmfb and sc1
+extracted and the sequencer in Icarus (d_cosim), at an input of 0.1 FS. The record holds the supply
+ramp with PD low (0 to 10 us), the active window (40 us), power-down (60 to 104.5 us), a release
+5.6 ns before a CLK rise, a second power-down released 10 ns after a rise (157.3 us), and PD pulses
+of 10 ns (185 us) and 1 us (210 us).
+
+tools/wake_post.py gives these figures for each case of that run.
+
+| case | PD released at | bias within 2% | READY high |
+|---|---|---|---|
+| supply ramp, PD low | 10 us (ramp end) | 0 us | 8.58 us |
+| release before a CLK rise | 104.51 us | 0.262 us | 11.73 us |
+| release after a CLK rise | 157.26 us | 0.277 us | 11.71 us |
+| after a 10 ns PD pulse | 185.01 us | 0.244 us | 11.31 us |
+| after a 1 us PD pulse | 211.0 us | 0.247 us | 10.71 us |
+
+READY fell at most 2.4 ns after PD rose. In the ramp case the bias is already settled when the
+supply reaches its final value. Both are counted from the end of the ramp there. The bias current
+settles at 0.980 uA in every case.
 
 **Overload.** A run of K = 20 equal bits means the loop has left its stable range. The sequencer
 then resets the integrators for one clock and drops READY. READY returns N_BLANK clocks after the
@@ -120,26 +137,25 @@ trips the detector every 21 clocks, so READY is then low for 4 of every 21 clock
 
 ## Power
 
-Awake, the macro draws P_ACTIVE uW from VDDA and VDDD together at tt (the wake bench's
-p_active_uw, averaged over 8 clocks at 40 us with READY high). Most of it is ota1 (23.4 uA at
-tt, 16.9 uA at ss_cold and 34.3 uA at ff_hot) and ota2 (about 5.7 uA). The co-simulated
-sequencer draws nothing in ngspice, so its own power is taken from the flow: OpenROAD estimates
-0.30 uW for the routed sequencer at the typical Liberty, with PD and BOK static and OUT toggling
-every other clock (`signoff sim signoff/dsm.toml seq_flow --corner tt`, rtl/seq.sv without the
-overload detector). The total is then about P_TOTAL uW against the 130 uW row.
+Awake, the macro draws 43.5 uW from VDDA and VDDD together at tt (the wake bench's p_active_uw,
+averaged over 8 clocks at 40 us with READY high), of which VDDA carries 34.9 uA. Most of it is ota1
+(23.4 uA at tt, 16.9 uA at ss_cold and 34.3 uA at ff_hot) and ota2 (about 5.7 uA). The co-simulated
+sequencer draws nothing in ngspice, so its own power is taken from the flow. OpenROAD estimates
+0.88 uW for the routed sequencer at the typical Liberty, with PD and BOK static and OUT toggling
+every other clock (`signoff sim signoff/dsm.toml seq_flow --corner tt --out
+build/signoff/seq_flow`, 2026-12-23). The total is then about 44.4 uW against the 130 uW row.
 
 | figure | tt | ff_hot | limit | source |
 |---|---|---|---|---|
-| active power, VDDA and VDDD (uW) | P_ACTIVE | | max 130 at tt | wake bench, transistors |
-| sequencer power (uW) | 0.30 | | | ORFS flow estimate, typical Liberty |
-| power-down current, VDDA (uA) | I_PD_TT | 0.103 | max 1 at ff_hot (stretch 0.2) | wake bench, transistors |
+| active power, VDDA and VDDD (uW) | 43.5 | | max 130 at tt | wake bench, transistors |
+| sequencer power (uW) | 0.88 | | | ORFS flow estimate, typical Liberty |
+| power-down current, VDDA (uA) | 0.013 | 0.103 | max 1 at ff_hot (stretch 0.2) | wake bench, transistors |
 
-Asleep, PD parks every gate at a rail and every VDDA-to-VSS path crosses an off device. The
+In power-down every gate is parked at a rail, and every VDDA-to-VSS path crosses an off device. The
 power-down current is the VDDA current averaged over two windows of 8 clocks with CLK still
 running at the pin, and it is printed only when the two agree within 5% and the sequencer's
 outputs are low throughout. The tt figure is from the run above, and the ff_hot figure is from
-the CI run of the results table below (commit af5256b). Leakage grows steeply with temperature,
-so ff_hot is the case that sets the row.
+the CI run of the results table below (commit af5256b).
 
 ## First integrator loop
 
@@ -149,10 +165,10 @@ A), broken at the OTA outputs by a Middlebrook probe.
 
 ![int1 loop gain](int1_loop_gain.png)
 
-Extracted ota1, cmfb, sc1 and bias, `signoff sim signoff/int1.toml int1_loop --corner tt --out
-build/signoff/int1_loop_tt`, 2026-12-23. The bench printed pm_deg = 87.55 (crossover 5.61 MHz),
-pm_p1_deg = 79.78 and pm_cm_deg = 88.49. The deck writes this state's .ac data to
-`int1_loop_ac.txt` in its run folder and prints the same figures as before.
+From the extracted ota1, cmfb, sc1 and bias, run by `signoff sim signoff/int1.toml int1_loop
+--corner tt --out build/signoff/int1_loop_tt` on 2026-12-23. The bench printed pm_deg = 87.55
+(crossover 5.61 MHz), pm_p1_deg = 79.78 and pm_cm_deg = 88.49. The deck writes this state's .ac
+data to `int1_loop_ac.txt` in its run folder, and its printed figures are unchanged by that.
 
 ## Layout
 
@@ -176,18 +192,19 @@ and LVS in that run.
 
 ![Drawn first integrator](int1_layout.png)
 
-Drawn layout of int1_core (`make plots`, tools/plot_layout.py on build/gds/int1_core.gds).
+The drawn int1_core, from `make plots` (tools/plot_layout.py on build/gds/int1_core.gds).
 
 The other blocks (ota2, sc2, ffsum, quant, clkgen) are schematics with estimated wire loads. The
-sequencer goes through the stock ORFS flow (`make flow`): routed, it has 37 cells (673 um2, 8
-flops) on a 160 x 160 um die, with a worst setup slack of 1171.5 ns and a worst hold slack of
-0.122 ns at a 5% derate.
+sequencer, overload detector included, goes through the stock ORFS flow (`make flow`). In the
+seq_flow run of 2026-12-23 it routes with no DRC, antenna or unrouted-net violation, OpenROAD
+reports a design area of 1325 um2, and the worst slacks at a 5% derate are 585.0 ns for setup (slow
+Liberty) and 0.123 ns for hold (fast Liberty).
 
 ## Results
 
 Every row of the specification and the project's own rows, at each corner. "Schematic" in the
-status means that some cell of the bench was simulated from its schematic. The model rows read
-"not measured" because that CI run predates the model bench.
+status means that some cell of the bench was simulated from its schematic. The model and
+sequencer rows read "not measured" because that CI run predates their benches.
 
 <!-- results table: generated by tools/results_table.py, from /work/ci-clone/build/signoff/dsm/spec, an earlier CI run (commit af5256b, ota1 before its last redesign, ota1, cmfb and sc1 extracted, the other cells from their schematics); to be regenerated from the final CI run -->
 
@@ -225,13 +242,23 @@ status means that some cell of the bench was simulated from its schematic. The m
 
 <!-- end of the generated results table -->
 
-The model bench at every corner:
+The model rows come from the model bench, run at each corner on the current netlist
+(`signoff sim signoff/dsm.toml model --corner C --out build/signoff/model_C`, 2026-12-23, ota1,
+cmfb and sc1 extracted). Its noise is an estimate from .noise and the kT/C of the netlist's Cs1,
+because devices are silent in an ngspice transient.
 
-MODEL_TABLE
+| figure (model bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cs1 a side (pF, extracted) | 0.507 | 0.557 | 0.458 |
+| ota1 white noise (nV/rtHz, .noise) | 44.0 | 58.3 | 41.0 |
+| int1 loop crossover (MHz) | 5.61 | 5.18 | 6.77 |
+| input noise a sample (uV rms) | 223 | 234 | 247 |
+| SNR of the noise terms alone (dB) | 91.09 | 90.68 | 90.20 |
+| sndr_db (row min 84, stretch 88) | 91.07 | 90.53 | 90.15 |
 
 ## Open items
 
-The list with the reasons is `signoff/pending`. In plain words:
+The items below are listed in `signoff/pending`, each with its reason.
 
 - **Offset.** The untrimmed offset of the extracted first integrator is 194 uV as |mean| + 3
   sigma over 30 mismatch samples at tt, against 100 uV. With no mismatch it is 34 and -33 uV in
@@ -246,8 +273,8 @@ The list with the reasons is `signoff/pending`. In plain words:
   0.005 %FS. ff_hot has not been run on the current netlist.
 - **Model agreement.** The dc bench prints the model's agreement but has not been run with it.
   The model part alone at tt agrees with the last transistor run within about 0.02 %FS.
-- **Supply currents above the plan.** ota1 draws 23.4 uA at tt against the plan's 12 uA, and
-  ota2 about 5.7 uA against 5 uA. The active power stays well inside its row.
+- **Supply currents above budget.** ota1 draws 23.4 uA at tt against its 12 uA budget, and ota2
+  about 5.7 uA against 5 uA. The active power stays well inside its row.
 - **Crossings.** The offset bench at ss 0 C 1.14 V with the passives swapped has not been
   repeated since its reset was lengthened, and two crossing runs (wake with VDDA 1.14 V and VDDD
   1.26 V, int1_settle with the supplies the other way round) stopped with "timestep too small".
