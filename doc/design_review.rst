@@ -125,8 +125,9 @@ are in the README.
        input gate and not the other.
      - serious
      - Mirror-image halves with VSS shields between the input tracks and nets that swing.
-     - ``offset`` and the coupling of the extraction: 83 and -82 uV, as on the schematic within
-       26 uV. Closed.
+     - ``offset`` and the coupling of the extraction: 83 and -82 uV then, as on the schematic
+       within 26 uV; 34 and -33 uV with no mismatch after the ota1 redesign (signoff sim
+       --samples 0, 2026-12-23). Closed.
    * - Case 3
      - The whole-circuit transient stops with "timestep too small" at a latch decision.
      - serious

@@ -121,7 +121,9 @@ With D alternating at fs/2 in step with the chopper, the offset bench reads abou
 opposite sign in the two alignments, with no mismatch. Moving ota1's output chopper from the
 floating outputs to the low-impedance cascode sources did not change it; it scales with the
 input pair's size, so it comes from the input side: the input chopper swaps the pair's gate
-charge, whose part toward the folding nodes follows x1. Not fixed yet.
+charge, whose part toward the folding nodes follows x1. The cascoded input pair of the offset
+repair below cut it to 16 uV on the schematic (34 and -33 uV on the extracted cells); the rest
+is not explained, and stays in the offset row.
 
 ## ota1 and ota2 cascodes out of saturation at low supply
 
