@@ -1,7 +1,8 @@
 # fresh-wake: build from source, then the sign-off.
 #   make            build what the benches need (the sequencer for d_cosim)
-#   make run        the whole modulator at typical on one DC input (U, default 0.1 FS), printing
-#                   the bitstream's sinc2-weighted mean
+#   make run        the whole modulator at typical on one DC input (U, default 0.1 FS) for 160
+#                   clocks, printing the bitstream's sinc2-weighted mean
+#   make sweep      the whole circuit at six DC inputs, 400 clocks each, at one corner (C)
 #   make test       what CI runs: build, lint, unit tests, signoff run on each configuration,
 #                   then the pending list
 #   make loop       the loop equations' report (tools/loop.py)
@@ -16,7 +17,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean gds plots crossings flow
+.PHONY: all run sweep test unit lint loop bench signoff clean gds plots crossings flow
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -69,8 +70,15 @@ loop:
 flow:
 	$(PYTHON) tools/seq_flow.py
 
+# one input and 160 clocks (a quick look; the dc row itself wants 400 clocks at three inputs)
 run: all
-	DSM_DC_INPUTS=$(U) signoff sim signoff/dsm.toml dc --corner tt
+	DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
+
+# the whole circuit at six DC inputs across the stable range, 400 clocks each, at one corner
+# (doc/simulation.md; outside CI, about 25 CPU-minutes a run, six runs side by side)
+SWEEP_INPUTS := -0.72,-0.5,-0.2,0.05,0.3,0.7
+sweep: all
+	DSM_DC_INPUTS=$(SWEEP_INPUTS) signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
 
 bench: all
 	signoff sim signoff/dsm.toml $(B) --corner $(C)

@@ -64,16 +64,53 @@ class DcTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 dc.read_wrdata(Path(d) / "missing.txt", ["clk"])
 
-    def test_corner_outside_ci_stops(self):
-        env = {"SIGNOFF_CORNER": "ss_cold"}
-        with unittest.mock.patch.dict(dc.os.environ, env, clear=True):
-            with self.assertRaises(SystemExit) as stop:
-                dc.run([0.1], 400, 1)
-        self.assertIn("not run at corner 'ss_cold'", str(stop.exception))
-        with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": "tt"}, clear=True):
-            with self.assertRaises(SystemExit) as stop:
-                dc.run([0.1], 400, 1)
-        self.assertIn("environment is incomplete", str(stop.exception))
+    def test_incomplete_environment_stops(self):
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": corner}, clear=True):
+                with self.assertRaises(SystemExit) as stop:
+                    dc.run([0.1], 400, 1)
+            self.assertIn("environment is incomplete", str(stop.exception))
+
+    def test_retry_lowers_the_ceiling_until_a_run_finishes(self):
+        calls = []
+
+        def fake(outcomes):
+            def attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd):
+                calls.append((folder.name, ceiling))
+                return outcomes[len(calls) - 1]
+            return attempt
+
+        good = ([1, 0], 1e-6, 3.0)
+        stop = ("stopped", "timestep too small; time = 1e-05")
+        with unittest.mock.patch.object(dc, "attempt", fake([stop, good])):
+            result, stops, why = dc.run_input(0.1, Path("/x"), "h", "n", 2, 1, 1.2)
+        self.assertEqual(result, good)
+        self.assertEqual(calls, [("p0p10", 50e-9), ("p0p10_retry1", 45e-9)])
+        self.assertEqual(len(stops), 1)
+        calls.clear()
+        with unittest.mock.patch.object(dc, "attempt", fake([stop, stop, stop])):
+            result, stops, why = dc.run_input(-0.5, Path("/x"), "h", "n", 2, 1, 1.2)
+        self.assertIsNone(result)
+        self.assertEqual(len(stops), 3)
+        self.assertIn("every step ceiling", why)
+        calls.clear()
+        # a run that fails for another reason is not retried
+        with unittest.mock.patch.object(dc, "attempt", fake([("failed", "ngspice ended with 1"), good])):
+            result, stops, why = dc.run_input(0.1, Path("/x"), "h", "n", 2, 1, 1.2)
+        self.assertIsNone(result)
+        self.assertEqual(len(calls), 1)
+
+    def test_run_cost(self):
+        # 400 clocks after reset and the 22 us before it: 400 + 2 + 11.264 clocks simulated
+        clocks = dc.stop_time(400) / dc.TCLK
+        self.assertAlmostEqual(clocks, 413.264, places=3)
+        log = "Accepted timepoints = 5\nTotal analysis time (seconds) = 1239.792\n"
+        self.assertAlmostEqual(dc.run_cost(log, 400), 3.0, places=3)
+        # the last rusage print counts, not an earlier one
+        self.assertAlmostEqual(dc.run_cost("Total analysis time (seconds) = 1\n" + log, 400), 3.0, places=3)
+        for bad in ("", "Total analysis time (seconds) = nan\n", "Total analysis time (seconds) = 0\n"):
+            with self.assertRaises(ValueError):
+                dc.run_cost(bad, 400)
 
     def test_agreement_worst_in_both_orders(self):
         # differences 0.01 and 0.30 %FS; the worst is found whichever input carries it

@@ -17,17 +17,16 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 
     python3 tools/dc.py [--inputs -0.4,0.1,0.5] [--clocks 400] [--model-only]
 
-`make run` sets DSM_DC_INPUTS to one input for a quick look; signoff's dc bench leaves it unset
-and the three inputs of the specification are run. The three runs cost about 2.5 CPU-hours a
-corner, so in CI the bench runs at tt alone and stops with an error at the other corners, whose
-row stays in signoff/pending; DSM_DC_ALL_CORNERS=1 runs it at any corner. --model-only runs the
-model part alone (a few CPU-minutes, any corner) and prints its means without a comparison.
+`make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
+signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
+--model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
 """
 import argparse
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +47,14 @@ T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset mus
 
 # Gear steps with the clock's dense time points (tools/clock.py, written into each run's folder),
 # 1 TOhm and 1 fF from every node to ground. Trapezoidal steps stopped on one run in three with
-# "timestep too small" at a latch decision; gear finished every run tried (doc/failures.md).
+# "timestep too small" at a latch decision; gear finished every run tried (doc/failures.md). A
+# plain pulse clock with a 20 ns step ceiling took half the CPU but stopped on 25 of 31 runs
+# (doc/simulation.md).
 OPTIONS = "method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15"
+# A run can still stop with "timestep too small" (doc/simulation.md): a retried step starts from
+# the failed Newton iterate, which the kit's models can take to NaN. Such an input is run again
+# from the start with a lower step ceiling, which moves every time point; each stop is printed.
+STEP_CEILINGS = (50e-9, 45e-9, 40e-9)
 
 
 def tag(u):
@@ -110,7 +115,7 @@ def stop_time(clocks):
     return T_PD_RELEASE + T_WAKE_MAX + (clocks + 2) * TCLK
 
 
-def deck(u, header, netlist, clocks):
+def deck(u, header, netlist, clocks, ceiling=STEP_CEILINGS[0]):
     tstop = stop_time(clocks)
     return f"""* dc: whole macro at u = {u:+.3f} FS, {clocks} clocks after reset (written by tools/dc.py)
 .include {header}
@@ -131,7 +136,8 @@ set wr_singlescale
 set wr_vecnames
 set xtrtol=7
 save v(CLK) v(OUT) v(INT_RST)
-tran 20n {tstop:.6e} 0 50n uic
+tran 20n {tstop:.6e} 0 {ceiling:g} uic
+rusage time accept rejected
 wrdata wave.txt v(CLK) v(OUT) v(INT_RST)
 quit
 .endc
@@ -144,9 +150,6 @@ def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {pdk}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-CI_CORNERS = ("tt",)
 
 
 def model_means(inputs, clocks, top):
@@ -181,6 +184,19 @@ def environment():
         raise SystemExit(f"dc: signoff's environment is incomplete: {e}")
 
 
+def run_cost(log_text, clocks):
+    """CPU seconds a clock of one run, from the analysis time that ngspice's rusage printed,
+    spread over the clocks simulated (the wake-up included)."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log_text, re.M)
+    if not found:
+        raise ValueError("no analysis time in the ngspice log")
+    seconds = float(found[-1])
+    simulated = stop_time(clocks) / TCLK
+    if not (seconds > 0 and np.isfinite(seconds)):
+        raise ValueError(f"analysis time {found[-1]!r} is not a positive time")
+    return seconds / simulated
+
+
 def run_model_only(inputs, clocks):
     top, _header, _netlist, _vddd = environment()
     means, params = model_means(inputs, clocks, top)
@@ -191,66 +207,90 @@ def run_model_only(inputs, clocks):
           "so no agree_pct_fs")
 
 
-def run(inputs, clocks, minutes):
-    env = os.environ
-    corner = env.get("SIGNOFF_CORNER", "")
-    if corner not in CI_CORNERS and env.get("DSM_DC_ALL_CORNERS") != "1":
-        raise SystemExit(f"dc: not run at corner {corner!r}: three 400-clock runs of the whole circuit "
-                         f"cost about 2.5 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
-    top, header, netlist, vddd = environment()
-    if not (ROOT / "build/seq.vvp").is_file():
-        raise SystemExit("dc: build/seq.vvp is missing: run make first")
-    jobs = []
-    for u in inputs:
-        folder = top / tag(u)
-        folder.mkdir(parents=True, exist_ok=True)
-        spiceinit(folder)
-        clock.write(stop_time(clocks) + TCLK, folder / "clock.inc")
-        (folder / "run.sp").write_text(deck(u, header, netlist, clocks))
-        log = open(folder / "run.log", "w")
-        jobs.append((u, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    results = []
-    for u, folder, log, proc in jobs:
+def attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd):
+    """One ngspice run of one input in its own folder: (bits, reset release, cost) or
+    ("stopped", why) or ("failed", why)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    clock.write(stop_time(clocks) + TCLK, folder / "clock.inc")
+    (folder / "run.sp").write_text(deck(u, header, netlist, clocks, ceiling))
+    with open(folder / "run.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         try:
             code = proc.wait(timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             proc.kill()
+            proc.wait()
             code = "time-out"
-        log.close()
-        text = (folder / "run.log").read_text(errors="replace")
-        stopped = re.search(r"timestep too small; time = \S+", text, re.I)
-        if stopped or "aborted" in text:
-            what = stopped.group(0) if stopped else "transient aborted"
-            failed.append(f"u={u}: {what}; see {folder / 'run.log'}")
+    text = (folder / "run.log").read_text(errors="replace")
+    stopped = re.search(r"timestep too small; time = \S+", text, re.I)
+    if stopped:
+        return "stopped", stopped.group(0)
+    if code != 0 or "aborted" in text or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text:
+        return "failed", f"ngspice ended with {code}; see {folder / 'run.log'}"
+    try:
+        wave = read_wrdata(folder / "wave.txt", ["clk", "out", "int_rst"])
+        bits, t_rel = bits_after_reset(wave, vddd / 2, clocks)
+        cost = run_cost(text, clocks)
+    except ValueError as e:
+        return "failed", str(e)
+    (folder / "bits.txt").write_text("\n".join(str(b) for b in bits) + "\n")
+    return bits, t_rel, cost
+
+
+def run_input(u, top, header, netlist, clocks, minutes, vddd):
+    """The attempts of one input, lowest ceiling last: (result or None, stops, why)."""
+    stops = []
+    for n, ceiling in enumerate(STEP_CEILINGS):
+        folder = top / tag(u) if n == 0 else top / f"{tag(u)}_retry{n}"
+        result = attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd)
+        if result[0] == "failed":
+            return None, stops, f"{result[1]}"
+        if result[0] == "stopped":
+            stops.append(f"{result[1]} at a {ceiling * 1e9:g} ns ceiling ({folder.name})")
             continue
-        if code != 0 or re.search(r"^\s*error", text, re.M | re.I) or "interrupted" in text:
-            failed.append(f"u={u}: ngspice ended with {code}; see {folder / 'run.log'}")
+        return result, stops, ""
+    return None, stops, "stopped at every step ceiling"
+
+
+def run(inputs, clocks, minutes):
+    top, header, netlist, vddd = environment()
+    if not (ROOT / "build/seq.vvp").is_file():
+        raise SystemExit("dc: build/seq.vvp is missing: run make first")
+    with ThreadPoolExecutor(max_workers=len(inputs)) as pool:
+        outcomes = list(pool.map(lambda u: (u, *run_input(u, top, header, netlist, clocks, minutes, vddd)),
+                                 inputs))
+    failed = []
+    results = []
+    stops = {}
+    for u, result, stopped, why in outcomes:
+        stops[u] = stopped
+        for s in stopped:
+            print(f"dc: u={u}: {s}", file=sys.stderr)
+        if result is None:
+            failed.append(f"u={u}: {why}")
             continue
-        try:
-            wave = read_wrdata(folder / "wave.txt", ["clk", "out", "int_rst"])
-            bits, t_rel = bits_after_reset(wave, vddd / 2, clocks)
-        except ValueError as e:
-            failed.append(f"u={u}: {e}")
-            continue
-        (folder / "bits.txt").write_text("\n".join(str(b) for b in bits) + "\n")
-        results.append((u, sinc2.mean(bits), t_rel))
+        bits, t_rel, cost = result
+        results.append((u, sinc2.mean(bits), t_rel, cost))
     if failed:
         for f in failed:
             print(f"dc: {f}", file=sys.stderr)
         raise SystemExit(1)
     print(f"inputs_run = {len(results)}")
-    for u, m, t_rel in results:
+    print(f"clocks = {clocks}")
+    print(f"runs_stopped = {sum(len(v) for v in stops.values())}")
+    for u, m, t_rel, cost in results:
         print(f"reset_release_us_{tag(u)} = {t_rel * 1e6:.3f}")
+        print(f"cpu_s_per_clock_{tag(u)} = {cost:.2f}")
+        print(f"runs_stopped_{tag(u)} = {len(stops[u])}")
         print(f"mean_fs_{tag(u)} = {m:.5f}")
         print(f"err_pct_fs_{tag(u)} = {abs(m - u) * 100:.4f}")
-    worst, at = sinc2.worst_error([(u, m) for u, m, _ in results])
+    worst, at = sinc2.worst_error([(u, m) for u, m, _t, _c in results])
     print(f"err_pct_fs = {worst:.4f}")
 
     # the model at the same inputs, after the transistor runs so that at most three runs share the CPU
     model, _params = model_means(inputs, clocks, top)
-    transistors = {u: m for u, m, _ in results}
+    transistors = {u: m for u, m, _t, _c in results}
     for u in inputs:
         print(f"mean_model_fs_{tag(u)} = {model[u]:.5f}")
     try:
@@ -266,7 +306,7 @@ def run(inputs, clocks, minutes):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--inputs", default=os.environ.get("DSM_DC_INPUTS", ",".join(str(u) for u in INPUTS)))
-    ap.add_argument("--clocks", type=int, default=400)
+    ap.add_argument("--clocks", type=int, default=int(os.environ.get("DSM_DC_CLOCKS") or 400))
     ap.add_argument("--minutes", type=float, default=110)
     ap.add_argument("--model-only", action="store_true", help="the model part alone, at any corner")
     args = ap.parse_args(argv)
