@@ -1,4 +1,4 @@
-* macro_tb.inc: the bench around the whole macro, shared by the whole-circuit benches (wake, dc).
+* macro_tb.inc: the bench around the whole macro, shared by the whole-circuit benches (wake, dc, overload).
 * The deck that includes it defines, before the include:
 *   .param u_fs=...          differential DC input in FS (1 V differential peak)
 *   vpd_s pd_s 0 ...         the power-down waveform at VDDD levels (high = asleep)
@@ -19,10 +19,20 @@ rvcm vcm_s VCM 50
 cvcm VCM 0 100n ic=0.6
 
 * ---- input: 1 kOhm a side around 0.6 V ----
+* A deck that steps its input sets t_step and u_step_fs after the include, where the later .param
+* wins: u_fs until t_step, then u_step_fs within 10 ns. Other decks keep the plain DC sources.
+.param t_step=0 u_step_fs=u_fs
+.if (t_step > 0)
+vinp_s inp_s 0 pwl(0 {0.6 + u_fs/2} {t_step} {0.6 + u_fs/2} {t_step + 10n} {0.6 + u_step_fs/2})
+rinp inp_s INP 1k
+vinn_s inn_s 0 pwl(0 {0.6 - u_fs/2} {t_step} {0.6 - u_fs/2} {t_step + 10n} {0.6 - u_step_fs/2})
+rinn inn_s INN 1k
+.else
 vinp_s inp_s 0 {0.6 + u_fs/2}
 rinp inp_s INP 1k
 vinn_s inn_s 0 {0.6 - u_fs/2}
 rinn inn_s INN 1k
+.endif
 
 * ---- clock through 50 Ohm: the deck's source clk_s, 512 kHz, 50 %, 2 ns edges, first rise at 1 us ----
 rclk clk_s CLK 50

@@ -1,0 +1,44 @@
+* overload: the whole macro woken at 0.95 FS, past its stable range, then returned to 0.5 FS
+* The sequencer's detector must reset the integrators and drop READY while the input is too large.
+* The input returns two clocks after the first trip, while READY is still low, so the loop restarts
+* from what one reset clock leaves in the integrators. tools/overload_post.py reads overload.txt.
+
+.param u_fs=0.95
+.model seqm d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
+vdda_s vdda 0 pwl(0 0 1u {vdd})
+vddd_s vddd 0 pwl(0 0 1u {vddd})
+vpd_s pd_s 0 pwl(0 0 1u {vddd} 2u {vddd} 2.002u 0)
+.include build/clock.inc
+.include circuits/int1.spice
+.include circuits/int2.spice
+.include circuits/dsm_core.spice
+.include benches/macro_tb.inc
+
+* return to a valid input, mid-way through a clock's high phase
+.param t_step=64.5u u_step_fs=0.5
+
+* Gear steps, the dense clock and 1 fF on every node, as in the dc bench (tools/dc.py OPTIONS)
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15
+
+.control
+set wr_singlescale
+set wr_vecnames
+set xtrtol=7
+save v(CLK) v(OUT) v(INT_RST) v(READY) v(INP) v(INN) v(inp_s) v(inn_s) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* build/clock.inc ends at 250 us, so the run stops before it
+tran 20n 249.5u 0 50n uic
+
+* input at the pins, one clock before the step and at the end
+let u_pins = v(INP) - v(INN)
+meas tran u_pins_before_fs avg u_pins from=60u to=61.95u
+meas tran u_pins_after_fs avg u_pins from=246u to=247.95u
+echo "u_pins_before_fs = $&u_pins_before_fs"
+echo "u_pins_after_fs = $&u_pins_after_fs"
+
+let u_in = v(inp_s) - v(inn_s)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+wrdata overload.txt v(CLK) v(OUT) v(INT_RST) v(READY) u_in x1 x2
+echo "overload_deck_done = 1"
+.endc
+.end
