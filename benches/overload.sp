@@ -1,7 +1,8 @@
 * overload: the whole macro woken at 0.95 FS, past its stable range, then returned to 0.5 FS
 * The sequencer's detector must reset the integrators and drop READY while the input is too large.
-* The input returns two clocks after the first trip, while READY is still low, so the loop restarts
-* from what one reset clock leaves in the integrators. tools/overload_post.py reads overload.txt.
+* The first trip comes at 59.6 us at tt and ss_cold, and the input returns 2.5 clocks later while
+* READY is still low, so the loop restarts at 0.5 FS from what one reset clock left in the
+* integrators. tools/overload_post.py reads overload.txt.
 
 .param u_fs=0.95
 .model seqm d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
@@ -14,7 +15,7 @@ vpd_s pd_s 0 pwl(0 0 1u {vddd} 2u {vddd} 2.002u 0)
 .include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-* return to a valid input, mid-way through a clock's high phase
+* back to a valid input at 64.5 us, 23 ns after a CLK fall
 .param t_step=64.5u u_step_fs=0.5
 
 * Gear steps, the dense clock and 1 fF on every node, as in the dc bench (tools/dc.py OPTIONS)
@@ -28,10 +29,11 @@ save v(CLK) v(OUT) v(INT_RST) v(READY) v(INP) v(INN) v(inp_s) v(inn_s) v(xdut.x1
 * build/clock.inc ends at 250 us, so the run stops before it
 tran 20n 249.5u 0 50n uic
 
-* input at the pins, one clock before the step and at the end
+* Input at the pins over four clocks before the first trip and four at the end. The windows keep
+* clear of the reset clocks, in whose P1 sc1's input and reset switches connect the pins to VCM.
 let u_pins = v(INP) - v(INN)
-meas tran u_pins_before_fs avg u_pins from=60u to=61.95u
-meas tran u_pins_after_fs avg u_pins from=246u to=247.95u
+meas tran u_pins_before_fs avg u_pins from=20u to=27.8125u
+meas tran u_pins_after_fs avg u_pins from=240u to=247.8125u
 echo "u_pins_before_fs = $&u_pins_before_fs"
 echo "u_pins_after_fs = $&u_pins_after_fs"
 

@@ -68,7 +68,10 @@ are in the README.
        sequencer (milestone three).
      - ``make loop``: run. Detector in ``rtl/seq.sv`` (K = 20): ``seq_tb`` sees it trip at 1.0 FS
        of each sign and READY return at half scale, met. The model clips each integrator at the
-       swing its loop bench holds (``rtl/dsm_model.sv``). The 0.9 FS transistor run: open.
+       swing its loop bench holds (``rtl/dsm_model.sv``). ``overload`` wakes the whole circuit at
+       0.95 FS and returns it to 0.5 FS: one trip, READY back 2 clocks after the return, mean
+       within 0.11 %FS at tt (rows ``overload_*``, CI) and 0.20 %FS at ss_cold (outside CI).
+       Closed; ff_hot not run.
    * - B1
      - OTA1 slew: a 2 uA tail cannot settle a 0.5 V virtual-ground step at ss_cold.
      - serious
@@ -138,5 +141,8 @@ are in the README.
      - sc1's reset TGs clear Ci1 with a time constant of about 1.2 us at ss 0 C, so the
        overload detector's one-clock reset leaves about a fifth of x1.
      - normal
-     - None yet; the offset bench resets for three clocks between its segments.
-     - ``offset`` at ss_cold with one clock of reset failed its step checks. Open.
+     - None needed: the loop restarts from what one clock leaves. The offset bench resets for
+       three clocks between its segments, because its step checks need x1 at zero.
+     - ``overload`` at ss_cold outside CI (``signoff sim signoff/dsm.toml overload --corner
+       ss_cold``, 2026-12-23): the trip came with x1 at 164 mV, the reset clock left 3.6 mV and
+       cleared x2, and the 93 bits after READY read 0.50204 at 0.5 FS (0.20 %FS). Closed.

@@ -79,7 +79,7 @@ class OverloadPostTest(unittest.TestCase):
         self.assertAlmostEqual(f["err_pct_fs"], abs(f["mean_fs"] - 0.5) * 100, places=9)
         self.assertLess(f["err_pct_fs"], 1.0)
         self.assertAlmostEqual(f["x1_at_reset_mv"], -500, delta=1)
-        self.assertAlmostEqual(f["x1_after_reset_mv"], -48, delta=1)
+        self.assertAlmostEqual(f["x1_after_reset_mv"], -48, delta=2)
         self.assertAlmostEqual(f["t_wake_release_us"], rise(3) * 1e6, delta=0.01)
 
     def test_trip_after_return(self):

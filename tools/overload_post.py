@@ -15,6 +15,7 @@ from dc import crossings, read_wrdata  # noqa: E402
 
 NAMES = ["clk", "out", "int_rst", "ready", "u", "x1", "x2"]
 MIN_BITS = 64
+STATE_LEAD = 10e-9
 
 
 def at(t, y, when):
@@ -94,10 +95,13 @@ def figures(w, vddd):
         ends = releases[releases > start]
         if ends.size == 0:
             raise ValueError("the last overload reset is never released")
+        # read the states just before INT_RST moves, clear of the CLK edge's kick
+        before, after = start - STATE_LEAD, ends[0] - STATE_LEAD
         out["t_restart_reset_us"] = start * 1e6
-        out["x1_at_reset_mv"] = at(t, w["x1"], start) * 1e3
-        out["x1_after_reset_mv"] = at(t, w["x1"], ends[0]) * 1e3
-        out["x2_after_reset_mv"] = at(t, w["x2"], ends[0]) * 1e3
+        out["x1_at_reset_mv"] = at(t, w["x1"], before) * 1e3
+        out["x2_at_reset_mv"] = at(t, w["x2"], before) * 1e3
+        out["x1_after_reset_mv"] = at(t, w["x1"], after) * 1e3
+        out["x2_after_reset_mv"] = at(t, w["x2"], after) * 1e3
     return out
 
 

@@ -135,6 +135,34 @@ reset ends, so it is low for N_BLANK + 1 = 4 clocks. Within the stable range the
 14 bits, and 20 still trips on DC inputs above 0.86 to 0.88 FS. Note that a held input of 1.0 FS
 trips the detector every 21 clocks, so READY is then low for 4 of every 21 clocks.
 
+The overload bench (`benches/overload.sp`, figures by `tools/overload_post.py`) wakes the whole
+macro at 0.95 FS, above the stable range, and returns the input to 0.5 FS. The first trip comes
+27 clocks after the wake-up release (59.6 us), with x2 run out past 1.1 V and x1 at 164 mV.
+The input returns 2.5 clocks later, while READY is still low, so the loop restarts at 0.5 FS from
+whatever the one reset clock left in the integrators. The mean is taken over the bits from
+READY's return to the end of the run.
+
+| figure | tt | ss_cold | row (limit) |
+|---|---|---|---|
+| trips while at 0.95 FS | 1 | 1 | overload_trip (min 1) |
+| READY back after the input returns (clocks) | 2 | 2 | overload_ready (max 24) |
+| bits after READY is back | 93 | 93 | |
+| sinc2-weighted mean (FS) | 0.50113 | 0.50204 | |
+| error against 0.5 FS (%FS) | 0.113 | 0.204 | overload_recovery (max 0.5) |
+| x1 at the trip, and after the reset clock (mV) | 164.0, 0.003 | 163.8, 3.6 | |
+
+These come from the transistors (ota1, cmfb and sc1 extracted, the other cells from their
+schematics, the sequencer in Icarus), run by `signoff sim signoff/dsm.toml overload --corner tt
+--out build/signoff/overload_tt` and `--corner ss_cold --out build/signoff/overload_ss_cold` on
+2026-12-23, with the dc bench's simulator settings. CI runs the tt case. ff_hot has not been run.
+The run stops at 249.5 us, where the bench clock build/clock.inc ends, so the mean covers 93
+bits against the dc bench's 400. At ss_cold sc1's reset switches clear Ci1 slowly, yet one reset
+clock took x1 from 164 mV to 3.6 mV and cleared x2, and the loop converted 0.5 FS as at tt.
+
+READY can take longer than in this run. If the input returns early in a run of equal bits that
+goes on to trip, READY comes back up to K + N_BLANK + 1 = 24 clocks (47 us) after the return, and
+the overload_ready row allows that much. The bench covers only a return inside the blanking.
+
 ## Power
 
 Awake, the macro draws 43.5 uW from VDDA and VDDD together at tt (the wake bench's p_active_uw,
@@ -278,9 +306,6 @@ The items below are listed in `signoff/pending`, each with its reason.
   there in CI.
 - **Supply currents above budget.** ota1 draws 23.4 uA at tt against its 12 uA budget, and ota2
   about 5.7 uA against 5 uA. The active power stays well inside its row.
-- **Overload reset at ss 0 C.** sc1's reset switches clear Ci1 with a time constant of about
-  1.2 us at ss 0 C, so the sequencer's one-clock reset after an overload leaves about a fifth of
-  x1 there. This has not been simulated on the transistors after an overload.
 - **Crossings.** The crossings were run on the netlist before ota1's last redesign. The offset
   bench at ss 0 C 1.14 V has not been repeated there since its reset was lengthened, and two crossing runs (wake with VDDA 1.14 V and VDDD
   1.26 V, int1_settle with the supplies the other way round) stopped with "timestep too small".
