@@ -75,10 +75,10 @@ run: all
 	DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
 
 # the whole circuit at six DC inputs across the stable range, 400 clocks each, at one corner
-# (doc/simulation.md; outside CI, about 25 CPU-minutes a run, six runs side by side)
+# (doc/simulation.md; outside CI, about 45 CPU-minutes a run, six runs side by side)
 SWEEP_INPUTS := -0.72,-0.5,-0.2,0.05,0.3,0.7
 sweep: all
-	DSM_DC_INPUTS=$(SWEEP_INPUTS) signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
+	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
 
 bench: all
 	signoff sim signoff/dsm.toml $(B) --corner $(C)

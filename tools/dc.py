@@ -19,6 +19,8 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 
 `make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
 signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
+The three runs cost about 2.5 CPU-hours a corner, so the bench runs at tt alone unless
+DSM_DC_ALL_CORNERS=1 is set (make sweep sets it).
 --model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
 """
 import argparse
@@ -253,7 +255,14 @@ def run_input(u, top, header, netlist, clocks, minutes, vddd):
     return None, stops, "stopped at every step ceiling"
 
 
+CI_CORNERS = ("tt",)
+
+
 def run(inputs, clocks, minutes):
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CI_CORNERS and os.environ.get("DSM_DC_ALL_CORNERS") != "1":
+        raise SystemExit(f"dc: not run at corner {corner!r}: three 400-clock runs of the whole circuit "
+                         f"cost about 2.5 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
     top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")

@@ -208,3 +208,13 @@ sequencer's one-clock reset stands.
 steps, or gear at reltol 1e-3, decisions at a few millivolts came out on the wrong side at random
 and once stopped with "timestep too small", the latch numerics of the whole-circuit runs again.
 Gear at reltol 1e-4 with 1 fF on every node gave one clean step, between -40 uV and 0 at tt.
+
+## A faster clock setting for the whole circuit stopped more often
+
+A plain pulse clock with a 20 ns step ceiling and KLU took about half the CPU of a clock of the
+dense clock (4.4 against 9.3 CPU-seconds on the loaded machine), and chgtol 1e-13 saved another
+tenth. Both stopped with "timestep too small" far more often: 25 of 31 runs with the first and 7 of
+9 with the second, and every run at ss_cold. Traced iterates showed the cause (doc/simulation.md):
+a retried step starts from the failed Newton iterate, and the kit's OSDI models, which have no
+voltage limiting, run away to NaN across a switching event. The dc bench keeps the dense clock
+and now reruns an input that stops at a lower step ceiling.
