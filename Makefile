@@ -7,7 +7,8 @@
 #   make loop       the loop equations' report (tools/loop.py)
 #   make bench B=x  one bench at one corner (C, default tt) while working
 #   make plots      the committed pictures (the datasheet's plots and the two layouts)
-#   make crossings  each block's bench at the crossings of the corners (doc/crossings.md)
+#   make crossings  each block's bench at the crossings of the corners, and make crossings-doc
+#                   to copy what signoff printed into doc/crossings.md
 #   make flow       the sequencer through the stock ORFS flow, routed and timed (build/seq_flow)
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test unit lint loop bench signoff clean gds plots crossings flow
+.PHONY: all run test unit lint loop bench signoff clean gds plots crossings crossings-doc flow
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -29,9 +30,45 @@ gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
-# the corners' crossings, outside CI (about an hour, two runs at a time; writes doc/crossings.md)
+# Crossings of the corners, outside CI (doc/crossings.md), two runs at a time, wake last (about
+# 15 CPU-minutes a run). What signoff printed goes to build/crossings/CROSSING/BENCH.txt. When
+# signoff sim exits non-zero (a missed row or a failed run) it goes to BENCH.txt.failed instead,
+# so the next make crossings makes that run again.
+CROSSING_NAMES := ss_cold ff_low_supply ss_passives_bcs ff_passives_wcs vdda_high vddd_high \
+	ss_hot ss_high_supply
+CROSSING_BENCHES := int2_loop int1_loop int1_settle bias_start offset ota1_noise
+CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_NAMES),build/crossings/$(c)/$(b).txt))
+CROSSING_WAKE := $(foreach c,$(CROSSING_NAMES),build/crossings/$(c)/wake.txt)
+SAMPLES_offset := --samples 0
+
 crossings: all
-	$(PYTHON) tools/crossings.py
+	$(MAKE) -k -j2 $(CROSSING_RUNS) $(CROSSING_WAKE)
+
+crossings-doc:
+	$(PYTHON) tools/crossings_doc.py
+
+define crossing
+	@mkdir -p $(@D)
+	signoff sim $(1) $* $(2) $(SAMPLES_$*) -j 1 --out $(basename $@) > $@.run 2>&1 \
+		&& mv $@.run $@ || { mv $@.run $@.failed; exit 1; }
+endef
+
+build/crossings/ss_cold/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner ss_cold)
+build/crossings/ff_low_supply/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner ff_hot --at vdd=1.14 --at vddd=1.14)
+build/crossings/ss_passives_bcs/%.txt:
+	$(call crossing,crossings/passives.toml,--corner ss_passives_bcs)
+build/crossings/ff_passives_wcs/%.txt:
+	$(call crossing,crossings/passives.toml,--corner ff_passives_wcs)
+build/crossings/vdda_high/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner tt --at vdd=1.26 --at vddd=1.14)
+build/crossings/vddd_high/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner tt --at vdd=1.14 --at vddd=1.26)
+build/crossings/ss_hot/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner ss_cold --at temp=85)
+build/crossings/ss_high_supply/%.txt:
+	$(call crossing,signoff/dsm.toml,--corner ss_cold --at vdd=1.26 --at vddd=1.26)
 
 # the committed pictures, made outside CI; the three runs are made once and kept (rm -r to redo)
 PLOT_RUNS := build/signoff/model_tt/spec/table.md build/signoff/wake_tt/spec/table.md \

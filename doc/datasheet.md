@@ -43,9 +43,9 @@ through 50 Ohm with 2 ns edges. The macro has been verified with these sources o
 
 The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss devices, 1.14 V, 0 C, worst-case
 resistors, capacitors and HBTs) and ff_hot (ff devices, 1.26 V, 85 C, best-case passives). Slow
-is cold because that leaves the least headroom. A further set of crossings (ss at 85 C, ff at
-1.14 V, VDDA and VDDD at opposite ends, passives swapped against the process) is recorded in
-`doc/crossings.md`.
+is cold because that leaves the least headroom. A further set of crossings (ss at 85 C or at
+1.26 V, ff at 1.14 V, VDDA and VDDD at opposite ends, passives swapped against the process) is
+recorded in `doc/crossings.md`.
 
 ## Normal operation
 
@@ -258,6 +258,16 @@ because devices are silent in an ngspice transient.
 | SNR of the noise terms alone (dB) | 91.09 | 90.68 | 90.20 |
 | sndr_db (row min 84, stretch 88) | 91.07 | 90.53 | 90.15 |
 
+The model bench also runs at ff, 85 C with VDDA at 1.14 V, the low-supply case of ota1's gain at
+the swing edge. signoff sets vdd in the header that every block deck of the bench includes, so
+the int1_loop run inside the model bench reads the gain at that supply (53.68 dB at a 0.4998 V
+output, GAIN1_SWING = 483). With it the model reads 89.04 dB, against 90.15 dB at ff_hot with
+VDDA at 1.26 V. The SNR of the noise terms alone is 90.23 dB there and 90.20 dB at 1.26 V, so
+the SNDR falls 1.19 dB short of it here against 0.05 dB there, and we put that difference down
+to the lower gain at the swing edge. This is from the model, run by `signoff sim signoff/dsm.toml
+model --corner ff_hot --at vdd=1.14 --out build/signoff/model_ff_hot_vdd_1.14` on 2026-12-23
+(ota1, cmfb and sc1 extracted).
+
 ## Open items
 
 The items below are listed in `signoff/pending`, each with its reason.
@@ -268,8 +278,10 @@ The items below are listed in `signoff/pending`, each with its reason.
   chopper and the sc1 switches, and the alignment term. Three attempts are recorded in
   `doc/failures.md`.
 - **ota1 gain at low supply.** At ff, 85 C with VDDA at 1.14 V, ota1's gain at the 0.5 V swing
-  edge is 53.7 dB on the extracted integrator, against 60 dB (73.1 dB at 1.26 V). At that corner
-  the folding sources and the PMOS cascode cannot both keep their headroom.
+  edge is 53.7 dB on the extracted integrator, against 60 dB (73.1 dB at 1.26 V). At the high
+  output (0.85 V) 0.29 V is left, and the sources (vdsat 0.156 V) and the PMOS cascode (vdsat
+  0.134 V) need 0.39 V with 50 mV of margin each, so the cascode runs in triode. The model's
+  SNDR with this gain is 89.04 dB against the 84 dB row.
 - **DC accuracy at ss_cold and ff_hot.** CI runs the dc bench at tt only, because three 400-clock
   runs of the whole circuit cost about 145 CPU-minutes a corner. Outside CI, ss_cold read within
   0.005 %FS on the netlist before ota1's last redesign. ff_hot has not been run.
@@ -281,6 +293,6 @@ The items below are listed in `signoff/pending`, each with its reason.
 - **Overload reset at ss 0 C.** sc1's reset switches clear Ci1 with a time constant of about
   1.2 us at ss 0 C, so the sequencer's one-clock reset after an overload leaves about a fifth of
   x1 there. This has not been simulated on the transistors after an overload.
-- **Crossings.** The crossings were run on the netlist before ota1's last redesign. The offset
-  bench at ss 0 C 1.14 V has not been repeated there since its reset was lengthened, and two crossing runs (wake with VDDA 1.14 V and VDDD
-  1.26 V, int1_settle with the supplies the other way round) stopped with "timestep too small".
+- **Crossings.** ota1's gain at the swing edge also misses 60 dB at the ss 85 C 1.14 V
+  crossing (52.8 dB) and, at VDDA 1.14 V, with ff devices and wcs passives (57.3 dB). The other
+  blocks' rows are met at all eight crossings (`doc/crossings.md`).
