@@ -295,4 +295,5 @@ The items below are listed in `signoff/pending`, each with its reason.
   x1 there. This has not been simulated on the transistors after an overload.
 - **Crossings.** ota1's gain at the swing edge also misses 60 dB at the ss 85 C 1.14 V
   crossing (52.8 dB) and, at VDDA 1.14 V, with ff devices and wcs passives (57.3 dB). The other
-  blocks' rows are met at all eight crossings (`doc/crossings.md`).
+  rows are met at all eight crossings, except that the wake run at ff 85 C with both supplies
+  at 1.14 V stopped with "timestep too small" (`doc/crossings.md`, 2026-12-23).
