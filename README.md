@@ -102,10 +102,24 @@ dc outside CI (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss
 ota1_noise has no row of its own; the model bench runs it at each corner (an estimate from
 .noise; doc/datasheet.md gives the figures).
 
-Crossings of the corners (`make crossings`, outside CI, 2026-12-22, on the netlist before ota1's
-last redesign) are recorded in `doc/crossings.md`: 34 of 36 runs completed; ota1's swing-edge
-gain at ff 85 C 1.14 V and the offset bench at ss 0 C missed. The latter came from the bench's
-one clock of reset, now three (doc/failures.md).
+Crossings of the corners (`make crossings`, then `make crossings-doc`, outside CI, 2026-12-23, on
+the current netlists) are plain `signoff sim ... --at` runs, and the passive crossings run through
+`crossings/passives.toml`; `doc/crossings.md` holds what signoff printed. Of 56 runs at 8
+crossings, 55 finished. ota1's swing-edge gain misses 60 dB at ff 85 C 1.14 V (53.6 dB), ss 85 C
+1.14 V (52.8 dB) and ff with wcs passives at VDDA 1.14 V (57.3 dB); the wake run at ff 85 C with
+both supplies at 1.14 V stopped with "timestep too small".
+
+Overload recovery (`benches/overload.sp`, tools/overload_post.py, rows overload_trip,
+overload_ready and overload_recovery at tt in CI): woken at 0.95 FS, the detector trips 27 clocks
+after the reset release, READY is back 2 clocks after the input returns to 0.5 FS, and the sinc2
+mean of the 93 bits after it reads 0.50113 FS at tt and 0.50204 at ss_cold (`signoff sim
+signoff/dsm.toml overload --corner C`, 2026-12-23, outside CI at ss_cold). One reset clock takes
+x1 from 164 mV to 3.6 mV at ss_cold, which closes review Case 4.
+
+Whole-circuit runs and their stops are described in `doc/simulation.md`: a retried step starts
+from the failed Newton iterate and the kit's compiled models have no voltage limiting, so a run
+can end in NaN. A pulse-clock setting at half the CPU stopped on 25 of 31 runs, so the dc bench
+keeps its dense clock and reruns a stopped input at a lower step ceiling.
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
