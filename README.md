@@ -139,7 +139,7 @@ every setting stopped within 40 clocks (doc/failures.md).
   the whole-circuit benches' clock (build/clock.inc, tools/clock.py) and the drawn cells' GDS
   (build/gds, `make gds`).
 - `make run` runs the whole modulator at typical on one DC input (U=0.1 FS by default) through
-  the dc bench and prints the bitstream's sinc2-weighted mean (about 50 CPU-minutes).
+  the dc bench and prints the bitstream's sinc2-weighted mean for 160 clocks (about 20 CPU-minutes).
 - `make test` is what CI runs (`bash .ci/run`): lint, unit tests, `signoff run` on each
   configuration in `signoff/`, then the pending list.
 - `make bench B=bias_start C=ss_cold` runs one bench at one corner.
@@ -147,7 +147,9 @@ every setting stopped within 40 clocks (doc/failures.md).
   violations, slack and power.
 - `make bench B=model C=tt` runs the model bench at one corner (about 2 CPU-minutes), and
   `python3 tools/sndr.py BITS --tone HZ` reads the SNDR of any bitstream file.
-- `make crossings` runs each block's bench at the crossings of the corners (doc/crossings.md),
+- `make sweep C=tt` runs the dc bench at six DC inputs for 400 clocks (doc/simulation.md).
+- `make crossings` runs each block's bench at the crossings of the corners, and `make crossings-doc`
+  copies what signoff printed into doc/crossings.md;
   and `make plots` redraws the committed pictures; both stay outside CI.
 
 The project needs the sign-off command `signoff` (installed on the machine, not part of this
