@@ -1,17 +1,35 @@
-offset: residual input offset of the chopped first integrator, input at VCM, D alternating at fs/2
-* Three segments, each a release from reset followed by 11 clocks and three clocks of reset. D
-* alternates at fs/2 in step with the chopper: D = 1 with chopper state A in segment 0 and with
-* state B in segment 1. x1 is read after transfers 1 and 9, both on the same D state, and
-* vos = drift / (c1 x 8). Segment 2 repeats segment 0 with 40 uV at the input; res_uv is how far
-* its reading moves from 40 uV. vos_uv is segment 0 or 1, the larger in magnitude.
-* Sanity: x1 must step by c1 (VREFN - VREFP) = -0.25 V (segment 1: +0.25 V) at transfer 0 and
-* return to zero at transfer 1, and res_uv must stay under 10 uV; otherwise vos_uv = 999.
+offset: residual input offset of the chopped first integrator, input at VCM, driven by clkgen
+* The first integrator runs from the macro's own clkgen (phases, early phases, the chopper's
+* toggle flop and its break-before-make gap), in four segments. Each segment is a release from
+* reset 3 ns after a CLK rise, as the sequencer does it (clock, chopper and reset released
+* together, the chopper from state A), 11 clocks, then three clocks of reset with the clocks
+* stopped. The DAC select follows a set pattern of D and is gated by clkgen's P2 as quant's
+* select is (DP = P2 and D); quant's comparator is left out, since D is set here.
+*
+*   segment 0   D = 1, 0, 1, 0 ...   x1 swings between 0 and -0.25 V (mean -0.125 V)
+*   segment 1   D = 0, 1, 0, 1 ...   x1 between 0 and +0.25 V (mean +0.125 V)
+*   segment 2   D = 1, 1, 0, 0 ...   x1 between 0 and -0.5 V (mean -0.25 V), 40 uV at the input
+*   segment 3   D = 0, 0, 1, 1 ...   x1 between 0 and +0.5 V (mean +0.25 V), 40 uV at the input
+*
+* Each segment reads drift / (c1 x 8) from transfer 1 to transfer 9 (same D phase). With a
+* finite gain A every transfer leaks about c1 x1 / A, which the drift shows as an input offset
+* of -mean(x1) / A; the running modulator's x1 averages zero, so that leak makes no offset
+* (review R6). The mean of two segments whose x1 means are opposite cancels it:
+*   vos_uv     (segment 0 + segment 1) / 2, the offset
+*   leak_uv    (segment 0 - segment 1) / 2, the leak at a mean x1 of -0.125 V
+*   shift_uv   (segment 2 + segment 3) / 2 - 40 uV - vos_uv: the offset read again at twice the
+*              x1 excursion, with 40 uV added at the input. Over 5 uV means that the reading
+*              follows x1 or misreads a known input, and fails the deck.
+* Segments 0 and 1 put D = 1 with opposite chopper states, and segments 2 and 3 with both, so a
+* term of D's alignment to the chopper cancels in vos_uv as well.
+* Sanity: x1 must step by c1 (VREFN - VREFP) = -0.25 V at a D = 1 transfer (+0.25 V at D = 0)
+* in transfers 0 and 1, and |shift_uv| must stay within 5 uV; otherwise vos_uv = 999.
 
 .include circuits/int1.spice
 
 .param ts=1.953125u trel=1u tseg={14*ts} uin=40u
 
-* supplies; the run starts from the operating point of power-down, which is fully defined
+* supplies
 vdda_s vdda_r 0 {vdd}
 rvdda vdda_r vdda 1
 vddd_s vddd_r 0 {vddd}
@@ -34,71 +52,59 @@ rinp inp_s inp 1k
 vinn_s inn_s vcm pwl(0 0 {trel+2*tseg-ts} 0 {trel+2*tseg-ts+2n} {-uin/2})
 rinn inn_s inn 1k
 
-* control lines at VDDD level through 50 Ohm, 2 ns edges: each phase opens 20 ns after its
-* clock edge and closes 1 ns after the next one, the early phases 5 ns sooner, and the chopper
-* toggles 5 ns after the clock edge, between P2 and P1. Each segment runs 11 clocks from its
-* start t_k and then holds three clocks of reset with every phase low and the chopper in state A.
-* One clock of reset left about a fifth of x1 at ss 0 C 1.14 V, which failed the step checks.
-.param t0={trel} t1={trel+tseg} t2={trel+2*tseg}
-vp1_raw p1_raw 0 pulse(0 1 {trel+20n} 2n 2n {ts/2-23n} {ts})
-vp1e_raw p1e_raw 0 pulse(0 1 {trel+20n} 2n 2n {ts/2-28n} {ts})
-vp2_raw p2_raw 0 pulse(0 1 {trel+ts/2+20n} 2n 2n {ts/2-23n} {ts})
-vp2e_raw p2e_raw 0 pulse(0 1 {trel+ts/2+20n} 2n 2n {ts/2-28n} {ts})
-vchb_raw chb_raw 0 pulse(0 1 {trel+ts+5n} 2n 2n {ts-2n} {2*ts})
-* D = 1 in the P2 of even clocks of a segment (segment 1: odd clocks)
-vdev_raw dev_raw 0 pulse(0 1 {trel+ts/2+20n} 2n 2n {ts/2-23n} {2*ts})
-vdod_raw dod_raw 0 pulse(0 1 {trel+3*ts/2+20n} 2n 2n {ts/2-23n} {2*ts})
-* run = 1 while a segment's 11 clocks run
-brun run 0 v = (u(time-t0)-u(time-t0-11*ts)) + (u(time-t1)-u(time-t1-11*ts)) + (u(time-t2)-u(time-t2-11*ts))
-bseg1 seg1 0 v = u(time-t1) - u(time-t2)
-bp1 p1_s 0 v = v(vddd) * v(run) * v(p1_raw)
-bp1e p1e_s 0 v = v(vddd) * v(run) * v(p1e_raw)
-bp2 p2_s 0 v = v(vddd) * v(run) * v(p2_raw)
-bp2e p2e_s 0 v = v(vddd) * v(run) * v(p2e_raw)
-bchb chb_s 0 v = v(vddd) * v(run) * v(chb_raw)
-bdp dp_s 0 v = v(vddd) * v(run) * ((1 - v(seg1)) * v(dev_raw) + v(seg1) * v(dod_raw))
-bdn dn_s 0 v = v(vddd) * v(run) * ((1 - v(seg1)) * v(dod_raw) + v(seg1) * v(dev_raw))
+* CLK through 50 Ohm, 512 kHz, 2 ns edges, first rise at trel (P1 while high, P2 while low)
+vclk_s clk_s 0 pulse(0 {vddd} {trel} 2n 2n {ts/2-2n} {ts})
+rclk clk_s clk 50
+
+* run: high while a segment's 11 clocks run, rising and falling 3 ns after a CLK rise, as a flop
+* of the sequencer would. CLK_EN = CHOP_EN = run and INT_RST = !run (rtl/seq.sv).
+.param t0={trel+3n} t1={trel+tseg+3n} t2={trel+2*tseg+3n} t3={trel+3*tseg+3n}
+.param trun={11*ts}
+vrun run 0 pwl(0 0
++ {t0} 0 {t0+2n} 1 {t0+trun} 1 {t0+trun+2n} 0
++ {t1} 0 {t1+2n} 1 {t1+trun} 1 {t1+trun+2n} 0
++ {t2} 0 {t2+2n} 1 {t2+trun} 1 {t2+trun+2n} 0
++ {t3} 0 {t3+2n} 1 {t3+trun} 1 {t3+trun+2n} 0)
+bclk_en clk_en_s 0 v = v(vddd) * v(run)
+rclk_en clk_en_s clk_en 50
+bchop_en chop_en_s 0 v = v(vddd) * v(run)
+rchop_en chop_en_s chop_en 50
 brst rst_s 0 v = v(vddd) * (1 - v(run))
-ben en_s 0 v = v(vddd)
-bp1b p1b_s 0 v = v(vddd) - v(p1_s)
-bp1eb p1eb_s 0 v = v(vddd) - v(p1e_s)
-bp2b p2b_s 0 v = v(vddd) - v(p2_s)
-bp2eb p2eb_s 0 v = v(vddd) - v(p2e_s)
-bcha cha_s 0 v = v(vddd) - v(chb_s)
-bchbb chbb_s 0 v = v(vddd) - v(chb_s)
-bchab chab_s 0 v = v(chb_s)
+rrst rst_s rst 50
+brstb rstb_s 0 v = v(vddd) * v(run)
+rrstb rstb_s rstb 50
+vbias_en_s bias_en_s 0 {vddd}
+rbias_en bias_en_s bias_en 50
+
+* D pattern. Clock n (CLK rise at trel + n ts) transfers in its P2, so its D is set from a
+* quarter clock into its P1 to a quarter clock into the next P1. Segment k starts at clock 14 k:
+* segment 0 takes D = 1 on even clocks, segment 1 on odd clocks, and segments 2 and 3 D = 1 where
+* n mod 4 is 0 or 1, which is 1, 1, 0, 0 from clock 28 and 0, 0, 1, 1 from clock 42. The windows
+* m1 and m23 change in the reset between segments.
+vde de 0 pulse(0 1 {trel+0.25*ts} 2n 2n {ts-2n} {2*ts})
+vdo do 0 pulse(0 1 {trel+1.25*ts} 2n 2n {ts-2n} {2*ts})
+vdq dq 0 pulse(0 1 {trel+0.25*ts} 2n 2n {2*ts-2n} {4*ts})
+vm1 m1 0 pwl(0 0 {t1-ts} 0 {t1-ts+2n} 1 {t2-ts} 1 {t2-ts+2n} 0)
+vm23 m23 0 pwl(0 0 {t2-ts} 0 {t2-ts+2n} 1)
+bd dsel 0 v = v(de) * (1 - v(m1) - v(m23)) + v(do) * v(m1) + v(dq) * v(m23)
+* DAC select as quant makes it: DP = P2 and D, DN = P2 and not D, with their complements
+bdp dp_s 0 v = v(p2) * v(dsel)
+bdn dn_s 0 v = v(p2) * (1 - v(dsel))
 bdpb dpb_s 0 v = v(vddd) - v(dp_s)
 bdnb dnb_s 0 v = v(vddd) - v(dn_s)
-brstb rstb_s 0 v = v(vddd) - v(rst_s)
-
-* each line through 50 Ohm into its wire load
-rp1 p1_s p1 50
-rp1b p1b_s p1b 50
-rp1e p1e_s p1e 50
-rp1eb p1eb_s p1eb 50
-rp2 p2_s p2 50
-rp2b p2b_s p2b 50
-rp2e p2e_s p2e 50
-rp2eb p2eb_s p2eb 50
-rcha cha_s cha 50
-rchab chab_s chab 50
-rchb chb_s chb 50
-rchbb chbb_s chbb 50
 rdp dp_s dp 50
 rdpb dpb_s dpb 50
 rdn dn_s dn 50
 rdnb dnb_s dnb 50
-rrst rst_s rst 50
-rrstb rstb_s rstb 50
-ren en_s en 50
 
-* bias cell feeds the OTA; IB2 into a copy of ota2's IB diode
-xbias vdda 0 en ib1 ib2 bok bias
-xm_ib2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
-
-* the block
-xint1 vdda 0 en ib1 inp inn vrefp vrefn vcm x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
+* the blocks
+xbias vdda 0 bias_en ib1 ib2 bok bias
+xclkgen vddd 0 clk clk_en chop_en p1 p1b p1e p1eb p2 p2b p2e p2eb cha chab chb chbb cmpclk clkgen
+xint1 vdda 0 bias_en ib1 inp inn vrefp vrefn vcm x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dp dpb dn dnb rst rstb cha chab chb chbb int1
+
+* int2's bias input, an NMOS diode
+xm_ib2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
 
 * the load of x1: Cs2 (0.1 pF) and Cf1 (160 fF) a side
 xc_s2p x1p vcm cap_cmim w=8.165u l=8.165u
@@ -106,7 +112,8 @@ xc_s2n x1n vcm cap_cmim w=8.165u l=8.165u
 xc_f1p x1p vcm cap_cmim w=10.33u l=10.33u
 xc_f1n x1n vcm cap_cmim w=10.33u l=10.33u
 
-* wire loads of the macro's nets (estimates), phase lines with the gates of int2 and the adder
+* wire loads of the macro's nets (estimates, as in dsm_core), phase lines with the gates of int2
+* and the adder
 xcw_x1p x1p 0 cparasitic c=20f
 xcw_x1n x1n 0 cparasitic c=20f
 xcw_p1 p1 0 cparasitic c=100f
@@ -125,29 +132,41 @@ xcw_dp dp 0 cparasitic c=20f
 xcw_dpb dpb 0 cparasitic c=20f
 xcw_dn dn 0 cparasitic c=20f
 xcw_dnb dnb 0 cparasitic c=20f
+* CMPCLK with the comparator clock input that quant would add
+xcw_cmpclk cmpclk 0 cparasitic c=25f
 xcw_rst rst 0 cparasitic c=50f
 xcw_rstb rstb 0 cparasitic c=50f
 xcw_ib1 ib1 0 cparasitic c=30f
 
-* 1 fF from every node: without it ngspice stops with 'timestep too small' at a chopper edge
-.options reltol=1e-4 cshunt=1e-15
+* Gear steps of at most 10 ns: with trapezoidal steps, or with a 20 ns ceiling, the run stopped
+* with "timestep too small" after a CLK edge (doc/simulation.md). reltol 1e-3 reads within
+* 0.3 uV of reltol 1e-4 at a third of the time points. 1 fF from every node, as elsewhere.
+.options method=gear reltol=1e-3 cshunt=1e-15
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 1n 83.04u 0 20n
+tran 1n 103.5u 0 10n
 let x1 = v(x1p) - v(x1n)
 let ts = 1.953125u
 let c1 = 0.25
 let bad = 0
-let vos = vector(3)
-let expect = vector(3)
-let expect[0] = -0.25
-let expect[1] = 0.25
-let expect[2] = -0.25
+let vos = vector(4)
+* x1 after transfers 0 and 1 of each segment
+let want0 = vector(4)
+let want1 = vector(4)
+let want0[0] = -0.25
+let want1[0] = 0
+let want0[1] = 0.25
+let want1[1] = 0
+let want0[2] = -0.25
+let want1[2] = -0.5
+let want0[3] = 0.25
+let want1[3] = 0.5
 
-* per segment: the steps of transfers 0 and 1, then the drift from transfer 1 to 9
+* per segment: the steps of transfers 0 and 1, then the drift from transfer 1 to 9, read
+* 0.4 clock into the P1 after each transfer
 let k = 0
-while k < 3
+while k < 4
   let t0 = 1u + k * 14 * ts
   let r0 = t0 + 1.4 * ts
   let r1 = t0 + 2.4 * ts
@@ -158,14 +177,15 @@ while k < 3
   meas tran x1_t0 find x1 at=$&r0
   meas tran x1_t1 find x1 at=$&r1
   meas tran x1_t9 find x1 at=$&r9
-  let want = expect[k]
-  if abs(x1_t0 - want) > 0.025
+  let w0 = want0[k]
+  let w1 = want1[k]
+  if abs(x1_t0 - w0) > 0.025
     let bad = bad + 1
-    echo "check: x1 after transfer 0 of segment $&k is $&x1_t0 V, not $&want V"
+    echo "check: x1 after transfer 0 of segment $&k is $&x1_t0 V, not $&w0 V"
   end
-  if abs(x1_t1) > 0.02
+  if abs(x1_t1 - w1) > 0.03
     let bad = bad + 1
-    echo "check: x1 after transfer 1 of segment $&k is $&x1_t1 V, not 0"
+    echo "check: x1 after transfer 1 of segment $&k is $&x1_t1 V, not $&w1 V"
   end
   let vos[k] = (x1_t9 - x1_t1) / (c1 * 8)
   let vk = vos[k] * 1e6
@@ -174,25 +194,28 @@ while k < 3
 end
 
 * figures
-let vos_a_uv = vos[0] * 1e6
-let vos_b_uv = vos[1] * 1e6
-let vos_uv = vos_a_uv
-if abs(vos_b_uv) > abs(vos_a_uv)
-  let vos_uv = vos_b_uv
-end
-let res_uv = abs((vos[2] - vos[0]) * 1e6 - 40)
-if res_uv > 10
+let seg0_uv = vos[0] * 1e6
+let seg1_uv = vos[1] * 1e6
+let seg2_uv = vos[2] * 1e6
+let seg3_uv = vos[3] * 1e6
+let vos_uv = (seg0_uv + seg1_uv) / 2
+let leak_uv = (seg0_uv - seg1_uv) / 2
+let shift_uv = (seg2_uv + seg3_uv) / 2 - 40 - vos_uv
+if abs(shift_uv) > 5
   let bad = bad + 1
-  echo "check: 40 uV at the input reads $&res_uv uV off"
+  echo "check: twice the x1 excursion with 40 uV at the input reads $&shift_uv uV off"
 end
 if bad > 0
   echo "check: $&bad sanity checks failed"
   let vos_uv = 999
 end
 echo "checks_failed = $&bad"
-echo "vos_a_uv = $&vos_a_uv"
-echo "vos_b_uv = $&vos_b_uv"
-echo "res_uv = $&res_uv"
+echo "seg0_uv = $&seg0_uv"
+echo "seg1_uv = $&seg1_uv"
+echo "seg2_uv = $&seg2_uv"
+echo "seg3_uv = $&seg3_uv"
+echo "leak_uv = $&leak_uv"
+echo "shift_uv = $&shift_uv"
 echo "vos_uv = $&vos_uv"
 .endc
 .end
