@@ -18,12 +18,14 @@ offset: residual input offset of the chopped first integrator, input at VCM, dri
 *   vos_uv     (segment 0 + segment 1) / 2, the offset
 *   leak_uv    (segment 0 - segment 1) / 2, the leak at a mean x1 of -0.125 V
 *   shift_uv   (segment 2 + segment 3) / 2 - 40 uV - vos_uv: the offset read again at twice the
-*              x1 excursion, with 40 uV added at the input. Over 5 uV means that the reading
-*              follows x1 or misreads a known input, and fails the deck.
+*              x1 excursion, with 40 uV added at the input. Over 10 uV means that the reading
+*              follows x1 or misreads a known input, and fails the deck (over the 27 mismatch
+*              samples that finished in the first 30-sample run its sigma was 3 uV).
 * Segments 0 and 1 put D = 1 with opposite chopper states, and segments 2 and 3 with both, so a
 * term of D's alignment to the chopper cancels in vos_uv as well.
 * Sanity: x1 must step by c1 (VREFN - VREFP) = -0.25 V at a D = 1 transfer (+0.25 V at D = 0)
-* in transfers 0 and 1, and |shift_uv| must stay within 5 uV; otherwise vos_uv = 999.
+* in transfers 0 and 1, the chopper must be in state A in both phases of even clocks and in B in
+* odd clocks, and |shift_uv| must stay within 10 uV; otherwise vos_uv = 999.
 
 .include circuits/int1.spice
 
@@ -52,8 +54,10 @@ rinp inp_s inp 1k
 vinn_s inn_s vcm pwl(0 0 {trel+2*tseg-ts} 0 {trel+2*tseg-ts+2n} {-uin/2})
 rinn inn_s inn 1k
 
-* CLK through 50 Ohm, 512 kHz, 2 ns edges, first rise at trel (P1 while high, P2 while low)
-vclk_s clk_s 0 pulse(0 {vddd} {trel} 2n 2n {ts/2-2n} {ts})
+* CLK through 50 Ohm, 512 kHz, 2 ns edges, first rise at 1 us = trel (P1 while high, P2 while
+* low): build/clock.inc, the whole-circuit benches' clock with dense time points along and after
+* each edge (tools/clock.py)
+.include build/clock.inc
 rclk clk_s clk 50
 
 * run: high while a segment's 11 clocks run, rising and falling 3 ns after a CLK rise, as a flop
@@ -138,14 +142,18 @@ xcw_rst rst 0 cparasitic c=50f
 xcw_rstb rstb 0 cparasitic c=50f
 xcw_ib1 ib1 0 cparasitic c=30f
 
-* Gear steps of at most 10 ns: with trapezoidal steps, or with a 20 ns ceiling, the run stopped
-* with "timestep too small" after a CLK edge (doc/simulation.md). reltol 1e-3 reads within
-* 0.3 uV of reltol 1e-4 at a third of the time points. 1 fF from every node, as elsewhere.
-.options method=gear reltol=1e-3 cshunt=1e-15
+* The wake bench's setting: damped trapezoidal steps with trtol 7 and the dense clock. With a
+* plain pulse clock and gear steps the run stopped with "timestep too small" after a CLK edge at
+* ceilings of 5 and 20 ns, and at 10 ns one mismatch sample flipped the chopper flop's slave
+* latch between two clock edges with every input of the latch at rest: a retried step that
+* converged to the latch's other state (doc/simulation.md). The deck checks the chopper's state
+* in every phase for that reason. 1 TOhm and 1 fF from every node, as in the other benches.
+.options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15
 .control
 set num_threads=1
-save v(x1p) v(x1n)
-tran 1n 103.5u 0 10n
+set xtrtol=7
+save v(x1p) v(x1n) v(cha) v(vddd)
+tran 1n 105u 0 20n
 let x1 = v(x1p) - v(x1n)
 let ts = 1.953125u
 let c1 = 0.25
@@ -162,6 +170,32 @@ let want0[2] = -0.25
 let want1[2] = -0.5
 let want0[3] = 0.25
 let want1[3] = 0.5
+
+* chopper state A (CHA high) in both phases of even clocks of a segment, B in odd clocks
+let half = 0.5 * v(vddd)[0]
+let chop_bad = 0
+let k = 0
+while k < 4
+  let n = 0
+  while n < 11
+    let ta = 1u + (k * 14 + n + 0.25) * ts
+    let tb = 1u + (k * 14 + n + 0.75) * ts
+    meas tran cha_p1 find v(cha) at=$&ta
+    meas tran cha_p2 find v(cha) at=$&tb
+    let want_a = (n - 2 * floor(n / 2)) eq 0
+    let got_p1 = cha_p1 gt half
+    let got_p2 = cha_p2 gt half
+    if (got_p1 ne want_a) or (got_p2 ne want_a)
+      let chop_bad = chop_bad + 1
+    end
+    let n = n + 1
+  end
+  let k = k + 1
+end
+if chop_bad > 0
+  let bad = bad + 1
+  echo "check: the chopper is in the wrong state in $&chop_bad of 44 clocks"
+end
 
 * per segment: the steps of transfers 0 and 1, then the drift from transfer 1 to 9, read
 * 0.4 clock into the P1 after each transfer
@@ -201,7 +235,7 @@ let seg3_uv = vos[3] * 1e6
 let vos_uv = (seg0_uv + seg1_uv) / 2
 let leak_uv = (seg0_uv - seg1_uv) / 2
 let shift_uv = (seg2_uv + seg3_uv) / 2 - 40 - vos_uv
-if abs(shift_uv) > 5
+if abs(shift_uv) > 10
   let bad = bad + 1
   echo "check: twice the x1 excursion with 40 uV at the input reads $&shift_uv uV off"
 end

@@ -146,3 +146,24 @@ are in the README.
      - ``overload`` at ss_cold outside CI (``signoff sim signoff/dsm.toml overload --corner
        ss_cold``, 2026-12-23): the trip came with x1 at 164 mV, the reset clock left 3.6 mV and
        cleared x2, and the 93 bits after READY read 0.50204 at 0.5 FS (0.20 %FS). Closed.
+   * - R6
+     - The offset bench read the first integrator's finite-gain leak as offset: x1 swung between
+       0 and -0.25 V in one segment and 0 and +0.25 V in the other, each transfer lost about
+       c1 x1 / A, and the row took the larger segment (194 uV over 30 samples at tt).
+     - serious
+     - The offset is the mean of two segments with opposite x1 means, and the leak is printed
+       as ``leak_uv``. Two more segments at twice the excursion, with 40 uV at the input, must
+       read the same offset within 10 uV (``shift_uv``), or the deck fails.
+     - ``offset`` with no mismatch: offset 0.50 uV, leak 42.8 uV, shift 0.05 uV. Over the 27 of
+       30 mismatch samples that finished: mean 2.1 uV, sigma 34.8 uV, 106 uV as |mean| +
+       3 sigma, leak 30.8 uV (``signoff sim signoff/dsm.toml offset --corner tt``,
+       2026-12-23). The row stays pending.
+   * - Case 5
+     - The offset bench drove the first integrator from behavioural phase and chopper sources,
+       while the residual offset is set by clkgen's edges and the chopper's break-before-make gap.
+     - normal
+     - The bench runs clkgen with the sequencer's enables, and checks the chopper's state in both
+       phases of every clock (a retried simulator step flipped the chopper flop in one mismatch
+       sample, doc/simulation.md).
+     - ``offset``: the chopper check passes in every sample that finished and fails the flipped
+       one (seed 7 with gear steps and a 10 ns ceiling). Closed.

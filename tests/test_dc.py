@@ -78,34 +78,61 @@ class DcTest(unittest.TestCase):
                     dc.run([0.1], 400, 1)
             self.assertIn("environment is incomplete", str(stop.exception))
 
-    def test_retry_lowers_the_ceiling_until_a_run_finishes(self):
-        calls = []
-
-        def fake(outcomes):
-            def attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd):
-                calls.append((folder.name, ceiling))
-                return outcomes[len(calls) - 1]
-            return attempt
-
+    def test_a_stop_ends_the_other_inputs(self):
         good = ([1, 0], 1e-6, 3.0)
         stop = ("stopped", "timestep too small; time = 1e-05")
-        with unittest.mock.patch.object(dc, "attempt", fake([stop, good])):
-            result, stops, why = dc.run_input(0.1, Path("/x"), "h", "n", 2, 1, 1.2)
-        self.assertEqual(result, good)
-        self.assertEqual(calls, [("p0p10", 50e-9), ("p0p10_retry1", 45e-9)])
-        self.assertEqual(len(stops), 1)
-        calls.clear()
-        with unittest.mock.patch.object(dc, "attempt", fake([stop, stop, stop])):
-            result, stops, why = dc.run_input(-0.5, Path("/x"), "h", "n", 2, 1, 1.2)
+        cancel = dc.threading.Event()
+
+        def attempt(u, folder, header, netlist, clocks, setting, minutes, vddd, cancel_event):
+            self.assertEqual(setting, ("", 50e-9))
+            return {"p0p50": stop, "p0p10": good}[folder.name]
+
+        with unittest.mock.patch.object(dc, "attempt", attempt):
+            result, why = dc.run_input(0.1, Path("/x"), "h", "n", 2, 1, 1.2, cancel)
+            self.assertEqual(result, good)
+            self.assertFalse(cancel.is_set())
+            result, why = dc.run_input(0.5, Path("/x"), "h", "n", 2, 1, 1.2, cancel)
         self.assertIsNone(result)
-        self.assertEqual(len(stops), 3)
-        self.assertIn("every step ceiling", why)
-        calls.clear()
-        # a run that fails for another reason is not retried
-        with unittest.mock.patch.object(dc, "attempt", fake([("failed", "ngspice ended with 1"), good])):
-            result, stops, why = dc.run_input(0.1, Path("/x"), "h", "n", 2, 1, 1.2)
+        self.assertIn("p0p50", why)
+        self.assertTrue(cancel.is_set())
+
+    def test_failed_run_sets_cancel(self):
+        cancel = dc.threading.Event()
+        with unittest.mock.patch.object(dc, "attempt", lambda *a: ("failed", "ngspice ended with 1")):
+            result, why = dc.run_input(-0.4, Path("/x"), "h", "n", 2, 1, 1.2, cancel)
         self.assertIsNone(result)
-        self.assertEqual(len(calls), 1)
+        self.assertIn("ended with 1", why)
+        self.assertTrue(cancel.is_set())
+
+    def test_cancel_stops_a_running_attempt(self):
+        class Endless:
+            killed = False
+
+            def __init__(self, *args, **kwargs):
+                pass
+
+            def wait(self, timeout=None):
+                if Endless.killed:
+                    return -9
+                raise dc.subprocess.TimeoutExpired("ngspice", timeout)
+
+            def kill(self):
+                Endless.killed = True
+
+        cancel = dc.threading.Event()
+        cancel.set()
+        with tempfile.TemporaryDirectory() as tmp, \
+                unittest.mock.patch.object(dc.subprocess, "Popen", Endless), \
+                unittest.mock.patch.object(dc, "POLL_S", 0.01):
+            outcome = dc.attempt(0.1, Path(tmp) / "p0p10", "h", "n", 4, dc.SETTING, 1, 1.2, cancel)
+        self.assertEqual(outcome[0], "cancelled")
+        self.assertTrue(Endless.killed)
+
+    def test_deck_takes_the_setting(self):
+        text = dc.deck(0.1, "h.spice", "n.spice", 4, ("klu", 40e-9))
+        self.assertIn(".options klu method=gear", text)
+        self.assertIn(" 0 4e-08 uic", text)
+        self.assertIn(".options method=gear", dc.deck(0.1, "h.spice", "n.spice", 4))
 
     def test_run_cost(self):
         # 400 clocks after reset and the 22 us before it: 400 + 2 + 11.264 clocks simulated

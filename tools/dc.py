@@ -28,6 +28,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -54,9 +55,10 @@ T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset mus
 # (doc/simulation.md).
 OPTIONS = "method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15"
 # A run can still stop with "timestep too small" (doc/simulation.md): a retried step starts from
-# the failed Newton iterate, which the kit's models can take to NaN. Such an input is run again
-# from the start with a lower step ceiling, which moves every time point; each stop is printed.
-STEP_CEILINGS = (50e-9, 45e-9, 40e-9)
+# the failed Newton iterate, which the kit's models can take to NaN. signoff voids a run in whose
+# output ngspice reports an error, so a stopped input is not run again with another setting: the
+# bench reports the stop, stops the other inputs and fails. (extra option, step ceiling):
+SETTING = ("", 50e-9)
 
 
 def tag(u):
@@ -117,7 +119,8 @@ def stop_time(clocks):
     return T_PD_RELEASE + T_WAKE_MAX + (clocks + 2) * TCLK
 
 
-def deck(u, header, netlist, clocks, ceiling=STEP_CEILINGS[0]):
+def deck(u, header, netlist, clocks, setting=SETTING):
+    extra, ceiling = setting
     tstop = stop_time(clocks)
     return f"""* dc: whole macro at u = {u:+.3f} FS, {clocks} clocks after reset (written by tools/dc.py)
 .include {header}
@@ -132,7 +135,7 @@ vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
 vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
 .include clock.inc
 .include {ROOT}/benches/macro_tb.inc
-.options {OPTIONS}
+.options {(extra + " " + OPTIONS).strip()}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -209,18 +212,26 @@ def run_model_only(inputs, clocks):
           "so no agree_pct_fs")
 
 
-def attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd):
+def attempt(u, folder, header, netlist, clocks, setting, minutes, vddd, cancel=None):
     """One ngspice run of one input in its own folder: (bits, reset release, cost) or
-    ("stopped", why) or ("failed", why)."""
+    ("stopped", why), ("failed", why) or ("cancelled", why) once cancel is set."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     clock.write(stop_time(clocks) + TCLK, folder / "clock.inc")
-    (folder / "run.sp").write_text(deck(u, header, netlist, clocks, ceiling))
+    (folder / "run.sp").write_text(deck(u, header, netlist, clocks, setting))
     with open(folder / "run.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            code = proc.wait(timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
+        code = None
+        for _tick in range(int(minutes * 60 / POLL_S) + 1):
+            try:
+                code = proc.wait(timeout=POLL_S)
+                break
+            except subprocess.TimeoutExpired:
+                if cancel is not None and cancel.is_set():
+                    proc.kill()
+                    proc.wait()
+                    return "cancelled", f"{folder.name} stopped once another run finished"
+        if code is None:
             proc.kill()
             proc.wait()
             code = "time-out"
@@ -240,19 +251,19 @@ def attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd):
     return bits, t_rel, cost
 
 
-def run_input(u, top, header, netlist, clocks, minutes, vddd):
-    """The attempts of one input, lowest ceiling last: (result or None, stops, why)."""
-    stops = []
-    for n, ceiling in enumerate(STEP_CEILINGS):
-        folder = top / tag(u) if n == 0 else top / f"{tag(u)}_retry{n}"
-        result = attempt(u, folder, header, netlist, clocks, ceiling, minutes, vddd)
-        if result[0] == "failed":
-            return None, stops, f"{result[1]}"
-        if result[0] == "stopped":
-            stops.append(f"{result[1]} at a {ceiling * 1e9:g} ns ceiling ({folder.name})")
-            continue
-        return result, stops, ""
-    return None, stops, "stopped at every step ceiling"
+POLL_S = 5
+
+
+def run_input(u, top, header, netlist, clocks, minutes, vddd, cancel):
+    """One input's run; a stop or failure sets cancel, which ends the other inputs' runs.
+    Returns (result or None, why)."""
+    result = attempt(u, top / tag(u), header, netlist, clocks, SETTING, minutes, vddd, cancel)
+    if result[0] in ("stopped", "failed"):
+        cancel.set()
+        return None, f"{result[1]} ({tag(u)})"
+    if result[0] == "cancelled":
+        return None, result[1]
+    return result, ""
 
 
 CI_CORNERS = ("tt",)
@@ -266,16 +277,13 @@ def run(inputs, clocks, minutes):
     top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")
+    cancel = threading.Event()
     with ThreadPoolExecutor(max_workers=len(inputs)) as pool:
-        outcomes = list(pool.map(lambda u: (u, *run_input(u, top, header, netlist, clocks, minutes, vddd)),
+        outcomes = list(pool.map(lambda u: (u, *run_input(u, top, header, netlist, clocks, minutes, vddd, cancel)),
                                  inputs))
     failed = []
     results = []
-    stops = {}
-    for u, result, stopped, why in outcomes:
-        stops[u] = stopped
-        for s in stopped:
-            print(f"dc: u={u}: {s}", file=sys.stderr)
+    for u, result, why in outcomes:
         if result is None:
             failed.append(f"u={u}: {why}")
             continue
@@ -287,11 +295,9 @@ def run(inputs, clocks, minutes):
         raise SystemExit(1)
     print(f"inputs_run = {len(results)}")
     print(f"clocks = {clocks}")
-    print(f"runs_stopped = {sum(len(v) for v in stops.values())}")
     for u, m, t_rel, cost in results:
         print(f"reset_release_us_{tag(u)} = {t_rel * 1e6:.3f}")
         print(f"cpu_s_per_clock_{tag(u)} = {cost:.2f}")
-        print(f"runs_stopped_{tag(u)} = {len(stops[u])}")
         print(f"mean_fs_{tag(u)} = {m:.5f}")
         print(f"err_pct_fs_{tag(u)} = {abs(m - u) * 100:.4f}")
     worst, at = sinc2.worst_error([(u, m) for u, m, _t, _c in results])

@@ -29,9 +29,10 @@ row at all three. The sequencer has its overload detector, a self-checking bench
 and a routed flow. The datasheet is `doc/datasheet.md`.
 
 Open, each with its reason and best figure in `signoff/pending`: the residual offset over
-mismatch (194 uV against 100 uV, after three recorded attempts), ota1's gain at the swing edge at
-ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and the dc bench, with the model's agreement,
-at ss_cold and ff_hot, which CI does not run for its cost.
+mismatch (106 uV against 100 uV over the 27 of 30 samples that finished), ota1's gain at the
+swing edge at ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and the dc bench with the
+model's agreement: at tt its +0.5 FS input stops with "timestep too small" (doc/simulation.md),
+and at ss_cold and ff_hot CI does not run it for its cost.
 
 Results of CI (`bash .ci/run` on a clean clone, 2026-12-23, commit b5641bf); "schematic" in a status means that
 some cell of that bench was simulated from its schematic, and the first integrator's rows use
@@ -90,10 +91,12 @@ um2, cmfb 1015 um2, bias 4651 um2, each with zero DRC errors and an LVS match; i
 82.9 to 87.6 deg over tt, ss_cold and ff_hot. The pictures are `doc/int1_layout.png` and
 `doc/seq_layout.png` (`make plots`).
 
-offset (`benches/offset.sp`, int1 extracted, tt, in CI): 34 and -33 uV with no mismatch in the
-two D-to-chopper alignments (`signoff sim --samples 0`, 2026-12-23); over its 30 mismatch samples
-the common part of the two alignments has a sigma of 34 uV. The attempts that brought it from
-1043 uV are in doc/failures.md.
+offset (`benches/offset.sp`, int1 extracted and driven by clkgen, tt, in CI): 0.50 uV with no
+mismatch, and the integrator's finite-gain leak, which the bench prints apart, 42.8 uV
+(`signoff sim --samples 0`, 2026-12-23). Over the 27 of its 30 mismatch samples that finished,
+mean 2.1 uV and sigma 34.8 uV, 106 uV as |mean| + 3 sigma; 3 samples stopped with "timestep too
+small" (`signoff sim signoff/dsm.toml offset --corner tt`, 2026-12-23). The attempts that brought
+it from 1043 uV, and the earlier reading of the leak as offset, are in doc/failures.md.
 
 dc outside CI (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss_cold`,
 2026-12-23, on the netlist before ota1's last redesign): -0.4, +0.1 and +0.5 FS read -0.40005,

@@ -300,11 +300,13 @@ model --corner ff_hot --at vdd=1.14 --out build/signoff/model_ff_hot_vdd_1.14` o
 
 The items below are listed in `signoff/pending`, each with its reason.
 
-- **Offset.** The untrimmed offset of the extracted first integrator is 194 uV as |mean| + 3
-  sigma over 30 mismatch samples at tt, against 100 uV. With no mismatch it is 34 and -33 uV in
-  the two alignments of the DAC bit to the chopper. What is left is the mismatch of the input
-  chopper and the sc1 switches, and the alignment term. Three attempts are recorded in
-  `doc/failures.md`.
+- **Offset.** The untrimmed offset of the extracted first integrator, driven by clkgen, is
+  106 uV as |mean| + 3 sigma (mean 2.1 uV, sigma 34.8 uV) over the 27 of 30 mismatch samples at
+  tt that finished, against 100 uV; 3 samples stopped in the simulator (`signoff sim
+  signoff/dsm.toml offset --corner tt`, 2026-12-23). With no mismatch it is 0.50 uV. The
+  integrator's finite-gain leak, about 31 uV at a mean x1 of 0.125 V, is no offset, because x1
+  averages zero in the running modulator; the bench prints it apart. Three attempts are recorded
+  in `doc/failures.md`.
 - **ota1 gain at low supply.** At ff, 85 C with VDDA at 1.14 V, ota1's gain at the 0.5 V swing
   edge is 53.7 dB on the extracted integrator, against 60 dB (73.1 dB at 1.26 V). At the high
   output (0.85 V) 0.29 V is left, and the sources (vdsat 0.156 V) and the PMOS cascode (vdsat

@@ -115,15 +115,24 @@ finger carried 16% less than 1/14 of the 2 um-finger tail (narrow-width effect):
 missed VCM by 12 mV at ss_cold. The replica sink is now a plain diode and every copy of IB uses
 the same 1u/2u finger: under 1 mV at every corner.
 
-## Chopper offset follows the D-to-chopper alignment
+## Offset bench read the integrator's finite-gain leak as offset
 
-With D alternating at fs/2 in step with the chopper, the offset bench reads about 117 uV of
-opposite sign in the two alignments, with no mismatch. Moving ota1's output chopper from the
-floating outputs to the low-impedance cascode sources did not change it; it scales with the
-input pair's size, so it comes from the input side: the input chopper swaps the pair's gate
-charge, whose part toward the folding nodes follows x1. The cascoded input pair of the offset
-repair below cut it to 16 uV on the schematic (34 and -33 uV on the extracted cells); the rest
-is not explained, and stays in the offset row.
+With D alternating at fs/2 in step with the chopper, the offset bench read about 117 uV of
+opposite sign in its two segments, with no mismatch, and we took it for a term that follows the
+alignment of D to the chopper. It was not an offset. In segment 0 x1 swings between 0 and
+-0.25 V, in segment 1 between 0 and +0.25 V, and with an OTA gain A every transfer loses about
+c1 x1 / A, which the drift reads as an input offset of -mean(x1) / A. Its sign follows the mean
+of x1, and a copy of the bench with the chopper started in the other state read like segment 0,
+not like segment 1. In the running modulator x1 averages zero, so the leak makes no DC error.
+The bench now takes the offset as the mean of two segments whose x1 means are opposite, prints
+the leak apart, and fails when twice the x1 excursion moves the reading by more than 10 uV
+(no mismatch, extracted cells at tt: offset 0.50 uV, leak 42.8 uV, shift 0.05 uV; `signoff sim
+signoff/dsm.toml offset --corner tt --samples 0`, 2026-12-23). The leak's figure moves by about
+13 uV between step settings (29.6 uV with gear steps and a pulse clock), while the offset stays
+within 1.2 uV, because the two segments' numerical error cancels in their mean.
+
+The three offset attempts below were judged on a figure that held this leak (the larger of the
+two segments), so they chased it in part, and the "alignment term" they quote is the leak.
 
 ## ota1 and ota2 cascodes out of saturation at low supply
 

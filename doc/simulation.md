@@ -34,6 +34,24 @@ bias cell's resistors swapped still stopped.
 Neither cause is in the project's files: both are in the simulator and in the kit's compiled
 models. What the benches can set is the step control and the clock.
 
+## A retried step can also land on the wrong state
+
+The same retry from a failed iterate can converge instead of stopping, and in a bistable circuit
+it can converge to the other state. The offset bench, driven by clkgen, showed it: in one mismatch
+sample (seed 7, gear steps, plain pulse clock, 10 ns ceiling) the slave latch of clkgen's chopper
+flop went from 1.20 V to 0.09 V within 1.5 ns, 11 ns after its clock closed it, while its data,
+its clocks and its keeper's inputs were all at rest. From then on the chopper ran one clock out
+of step, and each segment read about -1.2 mV. The same sample with a 5 ns ceiling, with reltol
+1e-4, or with chgtol 1e-16 kept the flop right. A run can therefore be wrong without stopping,
+and a bench that depends on a latch must check the latch's state. The offset bench now checks
+the chopper's state in both phases of every clock, and that sample fails the check.
+
+The dc bench's own input of +0.5 FS at tt stopped at 236.354 us, 2.4 ns after a CLK fall, with
+both the 50 and the 45 ns ceilings in `bash .ci/run` on 2026-12-23 (commit 9887c23), and the 40 ns
+retry ran past it. Copies of that deck run to 240 us at a 50 ns ceiling also ran past it with
+KLU (1059 CPU-s) or with damped trapezoidal steps, xmu 0.4 (976 CPU-s). A stop is thus
+a knife-edge event of one trajectory, and any change of the arithmetic moves it.
+
 ## Settings tried
 
 | setting | runs | stopped | CPU a clock (loaded) | bits against the dense clock (100 clocks after reset) |
@@ -50,9 +68,13 @@ dc bench's own, 5.5 to 7 CPU-seconds a clock in earlier runs and 9.3 in these, w
 
 ## The dc bench now
 
-The dc bench keeps its setting (gear, dense clock, 50 ns ceiling) and runs an input that stops
-again from the start at a ceiling of 45 ns and then 40 ns. Each stop is printed, and
-`runs_stopped` counts them. It prints the CPU seconds a clock of each run (`cpu_s_per_clock_*`).
+The dc bench keeps its setting (gear, dense clock, 50 ns ceiling). signoff voids a run in whose
+output ngspice reports an error, so a bench that reruns a stopped input with another setting
+still loses the row: in the CI run of 2026-12-23 the +0.5 FS input stopped at the 50 and 45 ns
+ceilings, its 40 ns rerun and the other inputs read 0.005 %FS, and signoff reported no value.
+The bench therefore runs each input once, and at the first stop it ends the other inputs' runs,
+prints the stop and fails. dc_typical, dc and model_agreement at tt are pending with that stop.
+It prints the CPU seconds a clock of each run (`cpu_s_per_clock_*`).
 
 ## Six-input sweep
 
