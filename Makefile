@@ -11,6 +11,7 @@
 #   make crossings  each block's bench at the crossings of the corners, and make crossings-doc
 #                   to copy what signoff printed into doc/crossings.md
 #   make flow       the sequencer through the stock ORFS flow, routed and timed (build/seq_flow)
+#   make groups     the offset bench's mismatch sigma by device group of the first integrator
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -18,7 +19,7 @@ U ?= 0.1
 C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run sweep test unit lint loop bench signoff clean gds plots crossings crossings-doc flow
+.PHONY: all run sweep test unit lint loop bench signoff clean gds plots crossings crossings-doc flow groups
 all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -116,6 +117,14 @@ run: all
 SWEEP_INPUTS := -0.72,-0.5,-0.2,0.05,0.3,0.7
 sweep: all
 	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
+
+# the offset's sigma by device group (doc/design.md), outside CI: 8 all-mismatch samples, then
+# 8 samples for each of the nine groups, about 3 CPU-minutes a run, three runs at a time.
+# signoff sim exits non-zero while the offset row is missed, so its status is ignored here;
+# the tool fails on its own if a sample folder or figure is missing.
+groups: all
+	-signoff sim signoff/dsm.toml offset --corner tt --samples 8 --out build/groups
+	$(PYTHON) tools/mismatch_groups.py build/groups --samples 8
 
 bench: all
 	signoff sim signoff/dsm.toml $(B) --corner $(C)
