@@ -218,7 +218,9 @@ def read_figures(text):
             raise ValueError(f"{name} = {values[0]}")
         found[name] = value
     if found["checks_failed"] != 0:
-        raise ValueError(f"{found['checks_failed']:g} sanity checks failed")
+        segments = re.findall(r"^\s*((?:seg\d|shift)_uv)\s*=\s*(\S+)\s*$", text, re.M)
+        raise ValueError(f"{found['checks_failed']:g} sanity checks failed ("
+                         + ", ".join(f"{k} {v}" for k, v in segments) + ")")
     return found
 
 
