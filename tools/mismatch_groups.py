@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Share of the offset bench's mismatch sigma by device group of the first integrator.
 
-    python3 tools/mismatch_groups.py DIR [--samples N] [--groups NAME,...] [--jobs 3]
+    python3 tools/mismatch_groups.py DIR [--samples N] [--groups NAME,...] [--jobs 3] [--reread]
 
 DIR is the folder of `signoff sim signoff/dsm.toml offset --corner tt --samples N --out DIR`.
 """
@@ -245,6 +245,11 @@ def run_one(folder, spice_dir):
     return folder, *judge_log(log, rc)
 
 
+def reread(folder):
+    """The figures of a copy that has been run before; returns like run_one."""
+    return folder, *judge_log(Path(folder) / "run.log")
+
+
 def judge_log(log, rc=0):
     if rc != 0:
         return None, f"ngspice exited with {rc}"
@@ -277,6 +282,8 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=8)
     ap.add_argument("--groups", default=",".join(GROUP_NAMES))
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--reread", action="store_true",
+                    help="read the logs of the copies of an earlier run instead of running")
     args = ap.parse_args(argv)
 
     root = Path(args.dir).resolve()
@@ -298,12 +305,16 @@ def main(argv=None):
     for k, sample in enumerate(samples, 1):
         for g in chosen:
             target = root / "groups" / g / sample.name
-            write_group(sample, target, g)
+            if not args.reread:
+                write_group(sample, target, g)
             jobs.append((g, k, target))
 
     results = {g: {} for g in chosen}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [(g, k, pool.submit(run_one, target, spice_dir)) for g, k, target in jobs]
+        if args.reread:
+            futures = [(g, k, pool.submit(reread, target)) for g, k, target in jobs]
+        else:
+            futures = [(g, k, pool.submit(run_one, target, spice_dir)) for g, k, target in jobs]
         for g, k, future in futures:
             _, figures, reason = future.result()
             results[g][k] = figures
@@ -325,14 +336,19 @@ def main(argv=None):
     print(f"{'group':<16} {'devices':>7} {'runs':>4} {'failed':>6} "
           f"{'mean vos':>10} {'sigma vos':>10} {'sigma leak':>11}   (uV)")
     square = 0.0
+    left_out = []
     for g in chosen:
         line, sigma = table_row(g, count[g], [results[g][k] for k in sorted(results[g])])
-        square += sigma ** 2
+        if math.isnan(sigma):
+            left_out.append(g)
+        else:
+            square += sigma ** 2
         print(line)
     line, sigma_all = table_row("all mismatch", sum(count.values()), every)
     print(line)
-    print(f"root-sum-square of the group sigmas {math.sqrt(square):.2f} uV, "
-          f"all-mismatch sigma {sigma_all:.2f} uV")
+    print(f"root-sum-square of the group sigmas {math.sqrt(square):.2f} uV"
+          + (f" (without {', '.join(left_out)}, under two samples read)" if left_out else "")
+          + f", all-mismatch sigma {sigma_all:.2f} uV")
 
     failed = sum(1 for g in chosen for r in results[g].values() if r is None)
     failed += sum(1 for r in every if r is None)
