@@ -117,3 +117,73 @@ pulse leaves it high. `benches/seq_reset_tb.sv` drives seq_cosim from unknown in
 every output bit that is X or Z at each look after PD first rises (unknown_outputs). Both run
 from `python3 tools/seq_tb.py`, the seq_tb bench of `signoff/dsm.toml`. We keep them in
 `benches/` with the decks, so that `rtl/` holds only the design and its model.
+
+## Where the residual offset comes from
+
+`tools/mismatch_groups.py` splits the offset bench's mismatch by device group. It copies each
+sample folder of a `signoff sim` offset run, appends the kit's per-instance switch `mm_ok=0` to
+every kit device outside one group, runs ngspice on the copy (three runs at a time, one thread
+each) and reads vos_uv, leak_uv and checks_failed from its log. Devices are picked out of the
+extracted netlists by their cell, model and terminal nets, and every device of ota1, cmfb and sc1
+must fall in exactly one group. A run that stops, prints no figure or fails the bench's checks
+is a failed sample, and the tool then exits non-zero.
+
+| group | devices | what is in it |
+|---|---|---|
+| input_chopper | 8 | ota1 switches gated by CHA/CHB between INP/INN and ga/gb |
+| output_chopper | 8 | ota1 switches gated by CHA/CHB between da/db and OUTP/OUTN |
+| ota1_core | 185 | every other ota1 MOS (pair, cascodes, boosters, sources, sinks, replica, power-down) |
+| top_plate | 8 | sc1 switches gated by P1E/P2E at tp/tn |
+| bottom_plate | 12 | sc1 input switches (P1) and DAC switches (DP/DN) |
+| reset | 26 | RST/RSTB switches of sc1 (16) and cmfb (10) |
+| cmfb | 16 | every other cmfb MOS |
+| capacitors | 129 | every cap_cmim of ota1, cmfb and sc1, the 40 dummy units included |
+| rest | 159 | bias and clkgen (schematic cells) and the bench's own kit devices |
+
+The figures below came from `signoff sim signoff/dsm.toml offset --corner tt --samples 8 --out
+build/groups`, then `python3 tools/mismatch_groups.py build/groups --samples 8` (both are `make
+groups`), on 2026-12-23. ota1, cmfb and sc1 are simulated from their extracted layouts at tt. It
+is 8 samples a group, so the figures are a guide and not the row's 30. Figures are in uV.
+
+| group | samples read | failed | mean vos_uv | sigma vos_uv | sigma leak_uv |
+|---|---|---|---|---|---|
+| input_chopper | 6 | 2 | 2.00 | 7.19 | 1.05 |
+| output_chopper | 6 | 2 | 0.27 | 0.16 | 0.08 |
+| ota1_core | 7 | 1 | -10.85 | 20.52 | 2.62 |
+| top_plate | 7 | 1 | 0.10 | 10.22 | 0.67 |
+| bottom_plate | 5 | 3 | -0.13 | 1.01 | 0.07 |
+| reset | 1 | 7 | 0.26 | | |
+| cmfb | 8 | 0 | 0.20 | 0.12 | 0.01 |
+| capacitors | 8 | 0 | -0.65 | 0.88 | 0.02 |
+| rest | 4 | 4 | -0.37 | 1.58 | 6.76 |
+| all mismatch | 3 | 5 | -406.91 | 683.43 | 3.94 |
+
+The root-sum-square of the group sigmas is 24.1 uV (reset left out, one sample read), against an
+all-mismatch sigma of 683 uV from only 3 samples. The two do not compare. Of the all-mismatch
+samples, sample 7 reads -1195 uV in all four segments alike, and its checks pass, while no group
+alone comes near it. The groups that matter are the ota1 core (20.5 uV), the top-plate switches
+(10.2 uV) and the input chopper (7.2 uV). The output chopper, the CMFB, the capacitors and the
+bottom-plate switches add about 1 uV or less. The bias and clkgen mismatch moves the leak
+(sigma 6.8 uV) rather than the offset, which fits a change of bias current and so of ota1's gain.
+
+Note that a device switched off draws no random number (the kit's agauss with zero sigma), so
+the devices left on take other draws than in the all-mismatch sample of the same seed. Every
+group's samples are therefore their own draws, and only the sigmas compare between rows.
+
+Of the 80 runs, 25 failed, and the failures are not spread evenly:
+
+- 16 stopped with "timestep too small" (all-mismatch 1, input_chopper 2, output_chopper 2,
+  ota1_core 1, bottom_plate 2, reset 5, rest 2). Two nearly nominal copies (input_chopper and
+  reset of sample 1) stopped at the same 8.83 us, so these are the whole-circuit stalls of
+  doc/simulation.md rather than anything of the group.
+- 9 failed the bench's checks. In 5 of them one segment alone jumped while the other three read
+  as with no mismatch: +14 and +22 uV in segment 0 with only bias and clkgen mismatch, +15 uV with
+  only the top-plate switches, +106 and +189 uV with only the reset switches. The others were
+  all-mismatch samples, with one jump of 1600 uV in segment 0 (sample 2) and one of 810 uV in
+  segments 1 and 3 (sample 6), and samples 1 and 3, which read shift_uv of -5.5 uV against the
+  bench's 5 uV.
+
+A one-segment jump is no offset, because an offset moves all four segments alike (as it does in
+every ota1_core sample). Whether the jumps are numerical, like the stalls, or a real start-up
+effect of the first segment, which follows only 1 us of reset, has not been found. Until it is,
+the offset bench's mismatch figure and this table both carry them.
