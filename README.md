@@ -148,6 +148,9 @@ every setting stopped within 40 clocks (doc/failures.md).
 - `make bench B=model C=tt` runs the model bench at one corner (about 2 CPU-minutes), and
   `python3 tools/sndr.py BITS --tone HZ` reads the SNDR of any bitstream file.
 - `make sweep C=tt` runs the dc bench at six DC inputs for 400 clocks (doc/simulation.md).
+- `make groups` runs the offset bench over 8 mismatch samples and then
+  `tools/mismatch_groups.py`, which reruns each sample with mismatch in one device group of the
+  first integrator at a time (about 220 CPU-minutes, outside CI; doc/design.md has the table).
 - `make crossings` runs each block's bench at the crossings of the corners, and `make crossings-doc`
   copies what signoff printed into doc/crossings.md;
   and `make plots` redraws the committed pictures; both stay outside CI.
@@ -170,7 +173,7 @@ of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that faile
 - `flow/seq/` the sequencer's ORFS configuration, constraints and routed checks
 - `layout/` the drawing scripts of the first integrator and the bias (KLayout, IHP's PCells)
 - `tools/` loop equations, sinc2 mean, SNDR, the model's parameters, runner and bench, the dc
-  bench's driver, the wake bench's figures, the
+  bench's driver, the wake bench's figures, the offset's sigma by device group, the
   whole-circuit benches' clock, the crossing runs and the layout picture
 - `tests/` unit tests of every measurement; `tests/faults/` planted faults (patches)
 - `signoff/` the configurations (`dsm.toml` the macro, `int1.toml` the drawn cells), the lock's

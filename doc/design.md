@@ -174,11 +174,12 @@ Of the 80 runs, 25 failed, and the failures are not spread evenly:
 
 - 15 stopped with "timestep too small" (all-mismatch 1, input_chopper 2, output_chopper 2,
   ota1_core 1, bottom_plate 2, reset 5, rest 2). Two nearly nominal copies (input_chopper and
-  reset of sample 1) stopped at the same 8.83 us, so these are the whole-circuit stalls of
-  doc/simulation.md rather than anything of the group.
+  reset of sample 1) stopped at the same 8.83 us, which points to the whole-circuit stalls of
+  doc/simulation.md. That the reset group stopped 5 times in 8 is not explained.
 - 10 failed the bench's checks. In 6 of them one segment alone jumped while the other three read
-  as with no mismatch: +14 and +22 uV in segment 0 with only bias and clkgen mismatch, +15 uV with
-  only the top-plate switches, +12 uV with only the bottom-plate switches, +106 and +189 uV with only the reset switches. The others were
+  as with no mismatch, each time in segment 0: +14 and +22 uV with only bias and clkgen
+  mismatch, +15 uV with only the top-plate switches, +12 uV with only the bottom-plate switches,
+  +106 and +189 uV with only the reset switches. The others were
   all-mismatch samples, with one jump of 1600 uV in segment 0 (sample 2) and one of 810 uV in
   segments 1 and 3 (sample 6), and samples 1 and 3, which read shift_uv of -5.5 uV against the
   bench's 5 uV.
