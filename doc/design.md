@@ -145,6 +145,13 @@ build/groups`, then `python3 tools/mismatch_groups.py build/groups --samples 8` 
 groups`), on 2026-12-23. ota1, cmfb and sc1 are simulated from their extracted layouts at tt. It
 is 8 samples a group, so the figures are a guide and not the row's 30. Figures are in uV.
 
+These runs used an earlier setting of the offset bench: gear steps, a plain pulse clock with a
+10 ns ceiling, no check of the chopper's state and a 5 uV shift check. With that setting the
+chopper flop of all-mismatch sample 7 flipped in a retried simulator step (doc/simulation.md),
+which is where its -1195 uV comes from. The bench now runs the wake bench's setting and checks
+the chopper in every phase, and its 30-sample run reads a sigma of 34.8 uV over the 27 samples
+that finished. The table below has not been rerun with the present bench.
+
 | group | samples read | failed | mean vos_uv | sigma vos_uv | sigma leak_uv |
 |---|---|---|---|---|---|
 | input_chopper | 6 | 2 | 2.00 | 7.19 | 1.05 |
@@ -186,5 +193,7 @@ Of the 80 runs, 25 failed, and the failures are not spread evenly:
 
 A one-segment jump is no offset, because an offset moves all four segments alike (as it does in
 every ota1_core sample). Whether the jumps are numerical, like the stalls, or a real start-up
-effect of the first segment, which follows only 1 us of reset, has not been found. Until it is,
-the offset bench's mismatch figure and this table both carry them.
+effect of the first segment, which follows only 1 us of reset, has not been found for these
+runs. This table carries them; the present bench's own 30-sample figure showed no such jump in
+its 27 finished samples, whose segments 0 to 3 all passed the chopper and shift checks, except
+four samples whose shift read 5.4 to 6.5 uV against the then 5 uV limit (now 10 uV).
