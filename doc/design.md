@@ -194,6 +194,7 @@ Of the 80 runs, 25 failed, and the failures are not spread evenly:
 A one-segment jump is no offset, because an offset moves all four segments alike (as it does in
 every ota1_core sample). Whether the jumps are numerical, like the stalls, or a real start-up
 effect of the first segment, which follows only 1 us of reset, has not been found for these
-runs. This table carries them; the present bench's own 30-sample figure showed no such jump in
-its 27 finished samples, whose segments 0 to 3 all passed the chopper and shift checks, except
-four samples whose shift read 5.4 to 6.5 uV against the then 5 uV limit (now 10 uV).
+runs, and this table carries them. The present bench's 27 finished samples all passed the
+chopper check, and their shift read at most 6.5 uV (four samples above the 5 uV limit of that
+run; the limit is now 10 uV). Whether they hold one-segment jumps of 10 to 20 uV has not been
+checked.
