@@ -230,7 +230,7 @@ def attempt(u, folder, header, netlist, clocks, setting, minutes, vddd, cancel=N
                 if cancel is not None and cancel.is_set():
                     proc.kill()
                     proc.wait()
-                    return "cancelled", f"{folder.name} stopped once another run finished"
+                    return "cancelled", f"{folder.name} ended because another input's run stopped or failed"
         if code is None:
             proc.kill()
             proc.wait()
