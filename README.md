@@ -136,6 +136,13 @@ of wall time side by side (`signoff sim`, 2026-12-22). Trapezoidal steps cost ab
 that but stopped with "timestep too small" on about one run in three; with a plain pulse clock
 every setting stopped within 40 clocks (doc/failures.md).
 
+Cost of CI (`bash .ci/run` on a clean clone, 2026-12-23, commit d0b20bd, 8 cores): 3492 s of
+wall time and 349 CPU-minutes. Each bench's share in run-minutes, from the file times of its run
+folders (one thread a run, on the loaded machine): offset 172 (30 samples), wake 63 (three
+corners), dc 57 (three inputs, ended after 19 minutes when +0.5 FS stopped), overload 20, model 9,
+int1_loop 8, int2_loop 6, and under 3 each for int1_settle, seq_flow, bias_start, chop_start and
+seq_tb.
+
 ## How to run
 
 - `make` builds what the benches need from source: the sequencer for d_cosim (build/seq.vvp),
