@@ -83,8 +83,7 @@ class DcTest(unittest.TestCase):
         stop = ("stopped", "timestep too small; time = 1e-05")
         cancel = dc.threading.Event()
 
-        def attempt(u, folder, header, netlist, clocks, setting, minutes, vddd, cancel_event):
-            self.assertEqual(setting, ("", 50e-9))
+        def attempt(u, folder, header, netlist, clocks, minutes, vddd, cancel_event):
             return {"p0p50": stop, "p0p10": good}[folder.name]
 
         with unittest.mock.patch.object(dc, "attempt", attempt):
@@ -124,15 +123,14 @@ class DcTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as tmp, \
                 unittest.mock.patch.object(dc.subprocess, "Popen", Endless), \
                 unittest.mock.patch.object(dc, "POLL_S", 0.01):
-            outcome = dc.attempt(0.1, Path(tmp) / "p0p10", "h", "n", 4, dc.SETTING, 1, 1.2, cancel)
+            outcome = dc.attempt(0.1, Path(tmp) / "p0p10", "h", "n", 4, 1, 1.2, cancel)
         self.assertEqual(outcome[0], "cancelled")
         self.assertTrue(Endless.killed)
 
-    def test_deck_takes_the_setting(self):
-        text = dc.deck(0.1, "h.spice", "n.spice", 4, ("klu", 40e-9))
-        self.assertIn(".options klu method=gear", text)
-        self.assertIn(" 0 4e-08 uic", text)
-        self.assertIn(".options method=gear", dc.deck(0.1, "h.spice", "n.spice", 4))
+    def test_deck_setting(self):
+        text = dc.deck(0.1, "h.spice", "n.spice", 4)
+        self.assertIn(".options method=gear reltol=1e-3", text)
+        self.assertIn(" 0 5e-08 uic", text)
 
     def test_run_cost(self):
         # 400 clocks after reset and the 22 us before it: 400 + 2 + 11.264 clocks simulated

@@ -126,7 +126,8 @@ class Logs(unittest.TestCase):
                               ("offset_missing.log", "leak_uv printed 0 times"),
                               ("offset_nan.log", "vos_uv = nan"),
                               ("offset_checks.log", "1 sanity checks failed"),
-                              ("offset_stopped.log", "timestep too small")]:
+                              ("offset_stopped.log", "(?i)timestep too small"),
+                              ("offset_error.log", "ngspice printed an error")]:
             with self.subTest(name=name), self.assertRaisesRegex(ValueError, message):
                 self.read(name)
 

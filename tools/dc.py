@@ -57,8 +57,8 @@ OPTIONS = "method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e
 # A run can still stop with "timestep too small" (doc/simulation.md): a retried step starts from
 # the failed Newton iterate, which the kit's models can take to NaN. signoff voids a run in whose
 # output ngspice reports an error, so a stopped input is not run again with another setting: the
-# bench reports the stop, stops the other inputs and fails. (extra option, step ceiling):
-SETTING = ("", 50e-9)
+# bench reports the stop, stops the other inputs and fails.
+STEP_CEILING = 50e-9
 
 
 def tag(u):
@@ -119,8 +119,7 @@ def stop_time(clocks):
     return T_PD_RELEASE + T_WAKE_MAX + (clocks + 2) * TCLK
 
 
-def deck(u, header, netlist, clocks, setting=SETTING):
-    extra, ceiling = setting
+def deck(u, header, netlist, clocks):
     tstop = stop_time(clocks)
     return f"""* dc: whole macro at u = {u:+.3f} FS, {clocks} clocks after reset (written by tools/dc.py)
 .include {header}
@@ -135,13 +134,13 @@ vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
 vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
 .include clock.inc
 .include {ROOT}/benches/macro_tb.inc
-.options {(extra + " " + OPTIONS).strip()}
+.options {OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
 save v(CLK) v(OUT) v(INT_RST)
-tran 20n {tstop:.6e} 0 {ceiling:g} uic
+tran 20n {tstop:.6e} 0 {STEP_CEILING:g} uic
 rusage time accept rejected
 wrdata wave.txt v(CLK) v(OUT) v(INT_RST)
 quit
@@ -212,13 +211,13 @@ def run_model_only(inputs, clocks):
           "so no agree_pct_fs")
 
 
-def attempt(u, folder, header, netlist, clocks, setting, minutes, vddd, cancel=None):
+def attempt(u, folder, header, netlist, clocks, minutes, vddd, cancel=None):
     """One ngspice run of one input in its own folder: (bits, reset release, cost) or
     ("stopped", why), ("failed", why) or ("cancelled", why) once cancel is set."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     clock.write(stop_time(clocks) + TCLK, folder / "clock.inc")
-    (folder / "run.sp").write_text(deck(u, header, netlist, clocks, setting))
+    (folder / "run.sp").write_text(deck(u, header, netlist, clocks))
     with open(folder / "run.log", "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         code = None
@@ -257,7 +256,7 @@ POLL_S = 5
 def run_input(u, top, header, netlist, clocks, minutes, vddd, cancel):
     """One input's run; a stop or failure sets cancel, which ends the other inputs' runs.
     Returns (result or None, why)."""
-    result = attempt(u, top / tag(u), header, netlist, clocks, SETTING, minutes, vddd, cancel)
+    result = attempt(u, top / tag(u), header, netlist, clocks, minutes, vddd, cancel)
     if result[0] in ("stopped", "failed"):
         cancel.set()
         return None, f"{result[1]} ({tag(u)})"

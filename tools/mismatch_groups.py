@@ -15,6 +15,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+
 # kit devices whose models take the mm_ok switch, and those with no mismatch at all
 SWITCHED = {
     "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
@@ -28,7 +31,6 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CHOPPER = {"CHA", "CHAB", "CHB", "CHBB"}
 RESET = {"RST", "RSTB"}
 FIGURES = ("vos_uv", "leak_uv", "checks_failed")
-STOPS = ("timestep too small", "simulation(s) aborted", "iteration limit reached")
 
 
 class Device:
@@ -202,9 +204,9 @@ def write_group(sample, target, group):
 def read_figures(text):
     """vos_uv, leak_uv and checks_failed from an offset log. A figure missing, printed twice or
     not a finite number, failed checks, or a stopped run raise ValueError."""
-    for stop in STOPS:
-        if stop in text.lower():
-            raise ValueError(f"the run stopped: '{stop}'")
+    why = model_params.failure(text, 0)
+    if why:
+        raise ValueError(f"the run cannot be used: {why}")
     found = {}
     for name in FIGURES:
         values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
@@ -251,10 +253,12 @@ def reread(folder):
 
 
 def judge_log(log, rc=0):
-    if rc != 0:
-        return None, f"ngspice exited with {rc}"
     try:
-        return read_figures(Path(log).read_text(errors="replace")), ""
+        text = Path(log).read_text(errors="replace")
+        why = model_params.failure(text, rc)
+        if why:
+            return None, why
+        return read_figures(text), ""
     except (OSError, ValueError) as e:
         return None, str(e)
 

@@ -227,3 +227,19 @@ tenth. Both stopped with "timestep too small" far more often: 25 of 31 runs with
 a retried step starts from the failed Newton iterate, and the kit's OSDI models, which have no
 voltage limiting, run away to NaN across a switching event. The dc bench keeps the dense clock
 and now reruns an input that stops at a lower step ceiling.
+
+## clkgen-driven offset bench stopped or ran with a flipped chopper
+
+Driven by clkgen, the offset bench stopped with "timestep too small" after CLK edges with gear
+steps and a pulse clock at 5 and 20 ns ceilings. At 10 ns, one mismatch sample ran with the
+chopper flop one clock out of step and read -1.2 mV. A retried step had converged to the flop's
+other state, with the latch's inputs at rest (doc/simulation.md). The bench now uses the wake
+bench's setting (dense clock, damped trapezoidal steps) and checks the chopper's state in every
+phase. 3 of its 30 samples still stop, and the row stays pending.
+
+## dc bench reruns could not keep the row
+
+The dc bench reran a stopped input with lower step ceilings, and the 40 ns rerun of +0.5 FS
+finished at 0.005 %FS. signoff still voided the run, because the command's output held
+ngspice's stop. The bench now runs each input once, and at the first stop it ends the others
+and fails. The dc rows at tt are pending with that stop.
