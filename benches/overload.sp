@@ -18,8 +18,8 @@ vpd_s pd_s 0 pwl(0 0 1u {vddd} 2u {vddd} 2.002u 0)
 * back to a valid input at 64.5 us, 23 ns after a CLK fall
 .param t_step=64.5u u_step_fs=0.5
 
-* Gear steps, the dense clock and 1 fF on every node, as in the dc bench (tools/dc.py OPTIONS)
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15
+* step control (benches/step.inc) with the dense clock and a 50 ns ceiling
+.include benches/step.inc
 
 .control
 set wr_singlescale

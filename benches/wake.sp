@@ -26,10 +26,8 @@ vpd_s pd_s 0 pwl(0 0 60u 0 60.002u {vddd} 104.51u {vddd} 104.512u 0
 .include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-* Damped trapezoidal steps with trtol 7; the clock's dense time points keep steps short at the
-* edges (tools/clock.py), 1 TOhm from every node holds floating nodes, and 1 fF from every node
-* keeps the latches from stopping the run (doc/failures.md)
-.options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15
+* step control (benches/step.inc) with the dense clock and a 50 ns ceiling
+.include benches/step.inc
 .control
 set wr_singlescale
 set wr_vecnames

@@ -48,16 +48,9 @@ T_PD_RELEASE = 2e-6     # PD falls here; the sequence starts from it
 T_WAKE_MAX = 20e-6      # the wake row's limit: by then the integrator reset must be released
 
 
-# Gear steps with the clock's dense time points (tools/clock.py, written into each run's folder),
-# 1 TOhm and 1 fF from every node to ground. Trapezoidal steps stopped on one run in three with
-# "timestep too small" at a latch decision; gear finished every run tried (doc/failures.md). A
-# plain pulse clock with a 20 ns step ceiling took half the CPU but stopped on 25 of 31 runs
-# (doc/simulation.md).
-OPTIONS = "method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15"
-# A run can still stop with "timestep too small" (doc/simulation.md): a retried step starts from
-# the failed Newton iterate, which the kit's models can take to NaN. signoff voids a run in whose
-# output ngspice reports an error, so a stopped input is not run again with another setting: the
-# bench reports the stop, stops the other inputs and fails.
+# The step control of every whole-circuit bench is benches/step.inc. A stopped input is not run
+# again with another setting, because signoff voids a run in whose output ngspice reports an
+# error: the bench reports the stop, ends the other inputs' runs and fails.
 STEP_CEILING = 50e-9
 
 
@@ -134,7 +127,7 @@ vddd_s vddd 0 pwl(0 0 {T_RAMP} {{vddd}})
 vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2e-9} 0)
 .include clock.inc
 .include {ROOT}/benches/macro_tb.inc
-.options {OPTIONS}
+.include {ROOT}/benches/step.inc
 .control
 set wr_singlescale
 set wr_vecnames
