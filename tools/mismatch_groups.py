@@ -32,6 +32,20 @@ CHOPPER = {"CHA", "CHAB", "CHB", "CHBB"}
 RESET = {"RST", "RSTB"}
 FIGURES = ("vos_uv", "leak_uv", "checks_failed")
 
+# what a failed run did, as the table counts it
+STOPPED, ERROR, CHECKS, FIGURE = "stopped", "error", "checks", "figure"
+KINDS = (STOPPED, ERROR, CHECKS, FIGURE)
+
+# pairs of groups are ranked only where a two-sided F-test of their variance ratio rejects
+# equal variances at this level
+SEPARATION_LEVEL = 0.05
+
+
+class RunFailed(ValueError):
+    def __init__(self, kind, reason):
+        super().__init__(reason)
+        self.kind = kind
+
 
 class Device:
     def __init__(self, name, cell, model, nets):
@@ -201,28 +215,29 @@ def write_group(sample, target, group):
         (target / path.name).write_text("".join(switch_off(lines, off)))
 
 
-def read_figures(text):
-    """vos_uv, leak_uv and checks_failed from an offset log. A figure missing, printed twice or
-    not a finite number, failed checks, or a stopped run raise ValueError."""
-    why = model_params.failure(text, 0)
+def read_figures(text, code=0):
+    """vos_uv, leak_uv and checks_failed from an offset log. A stopped run, an ngspice error, a
+    figure missing, printed twice or not a finite number, or failed checks raise RunFailed."""
+    why = model_params.failure(text, code)
     if why:
-        raise ValueError(f"the run cannot be used: {why}")
+        kind = ERROR if why == "ngspice printed an error" else STOPPED
+        raise RunFailed(kind, f"the run cannot be used: {why}")
     found = {}
     for name in FIGURES:
         values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
         if len(values) != 1:
-            raise ValueError(f"{name} printed {len(values)} times")
+            raise RunFailed(FIGURE, f"{name} printed {len(values)} times")
         try:
             value = float(values[0])
         except ValueError:
-            raise ValueError(f"{name} = {values[0]} is not a number") from None
+            raise RunFailed(FIGURE, f"{name} = {values[0]} is not a number") from None
         if not math.isfinite(value):
-            raise ValueError(f"{name} = {values[0]}")
+            raise RunFailed(FIGURE, f"{name} = {values[0]}")
         found[name] = value
     if found["checks_failed"] != 0:
         segments = re.findall(r"^\s*((?:seg\d|shift)_uv)\s*=\s*(\S+)\s*$", text, re.M)
-        raise ValueError(f"{found['checks_failed']:g} sanity checks failed ("
-                         + ", ".join(f"{k} {v}" for k, v in segments) + ")")
+        raise RunFailed(CHECKS, f"{found['checks_failed']:g} sanity checks failed ("
+                        + ", ".join(f"{k} {v}" for k, v in segments) + ")")
     return found
 
 
@@ -237,8 +252,74 @@ def mean_sigma(values):
     return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
 
 
+def beta_fraction(a, b, x):
+    """Continued fraction of the incomplete beta function (modified Lentz)."""
+    tiny = 1e-300
+    c, d = 1.0, 1.0 - (a + b) * x / (a + 1.0)
+    d = 1.0 / (d if abs(d) > tiny else tiny)
+    h = d
+    for m in range(1, 500):
+        for numerator in (m * (b - m) * x / ((a + 2 * m - 1) * (a + 2 * m)),
+                          -(a + m) * (a + b + m) * x / ((a + 2 * m) * (a + 2 * m + 1))):
+            d = 1.0 + numerator * d
+            d = 1.0 / (d if abs(d) > tiny else tiny)
+            c = 1.0 + numerator / c
+            c = c if abs(c) > tiny else tiny
+            h *= d * c
+        if abs(d * c - 1.0) < 1e-14:
+            return h
+    raise ArithmeticError(f"incomplete beta ({a}, {b}, {x}) did not converge")
+
+
+def incomplete_beta(a, b, x):
+    """Regularized incomplete beta function I_x(a, b)."""
+    if x <= 0.0:
+        return 0.0
+    if x >= 1.0:
+        return 1.0
+    front = math.exp(math.lgamma(a + b) - math.lgamma(a) - math.lgamma(b)
+                     + a * math.log(x) + b * math.log1p(-x))
+    if x < (a + 1.0) / (a + b + 2.0):
+        return front * beta_fraction(a, b, x) / a
+    return 1.0 - front * beta_fraction(b, a, 1.0 - x) / b
+
+
+def f_cdf(f, d1, d2):
+    """P(F <= f) of the F distribution with d1 and d2 degrees of freedom."""
+    if f <= 0.0:
+        return 0.0
+    if math.isinf(f):
+        return 1.0
+    return incomplete_beta(d1 / 2.0, d2 / 2.0, d1 * f / (d1 * f + d2))
+
+
+def f_test(sigma_a, n_a, sigma_b, n_b):
+    """Two-sided F-test of equal variances of two normal samples; returns its p-value."""
+    if sigma_a == 0.0 and sigma_b == 0.0:
+        return 1.0
+    if sigma_b == 0.0:
+        return 0.0
+    lower = f_cdf(sigma_a ** 2 / sigma_b ** 2, n_a - 1, n_b - 1)
+    return min(1.0, 2.0 * min(lower, 1.0 - lower))
+
+
+def separated(sigmas):
+    """Pairs (larger, smaller, p) of groups whose sigmas the F-test separates at
+    SEPARATION_LEVEL; sigmas maps a group to (samples read, sigma), and a group with under two
+    samples read is never ranked."""
+    names = [g for g, (n, _) in sigmas.items() if n >= 2]
+    pairs = []
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            (n_a, s_a), (n_b, s_b) = sigmas[a], sigmas[b]
+            p = f_test(s_a, n_a, s_b, n_b)
+            if p < SEPARATION_LEVEL:
+                pairs.append((a, b, p) if s_a > s_b else (b, a, p))
+    return pairs
+
+
 def run_one(folder, spice_dir):
-    """Run ngspice in a folder; returns (folder, figures or None, reason)."""
+    """Run ngspice in a folder; returns (folder, figures or None, kind of failure, reason)."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(spice_dir))
     log = Path(folder) / "run.log"
     with open(log, "w") as out:
@@ -253,14 +334,16 @@ def reread(folder):
 
 
 def judge_log(log, rc=0):
+    """(figures, "", "") of a usable log, else (None, kind of failure, reason). A log that
+    cannot be read counts as a missing figure."""
     try:
         text = Path(log).read_text(errors="replace")
-        why = model_params.failure(text, rc)
-        if why:
-            return None, why
-        return read_figures(text), ""
-    except (OSError, ValueError) as e:
-        return None, str(e)
+    except OSError as e:
+        return None, FIGURE, f"no log: {e}"
+    try:
+        return read_figures(text, rc), "", ""
+    except RunFailed as e:
+        return None, e.kind, str(e)
 
 
 def sample_folders(root, count):
@@ -272,12 +355,69 @@ def sample_folders(root, count):
     return folders
 
 
-def table_row(name, devices, results):
-    ok = [r for r in results if r is not None]
-    vos = mean_sigma([r["vos_uv"] for r in ok])
-    leak = mean_sigma([r["leak_uv"] for r in ok])
-    return (f"{name:<16} {devices:>7} {len(ok):>4} {len(results) - len(ok):>6} "
-            f"{vos[0]:>10.2f} {vos[1]:>10.2f} {leak[1]:>11.2f}"), vos[1]
+class Row:
+    """The runs of one group (or of the all-mismatch samples): a list of figures or kinds of
+    failure, one per sample run."""
+
+    def __init__(self, name, devices, outcomes):
+        self.name = name
+        self.devices = devices
+        self.runs = len(outcomes)
+        ok = [r for r in outcomes if isinstance(r, dict)]
+        self.read = len(ok)
+        self.failed = {k: sum(1 for r in outcomes if r == k) for k in KINDS}
+        if self.read + sum(self.failed.values()) != self.runs:
+            raise ValueError(f"{name}: an outcome is neither figures nor a kind of failure")
+        self.mean, self.sigma = mean_sigma([r["vos_uv"] for r in ok])
+        self.sigma_leak = mean_sigma([r["leak_uv"] for r in ok])[1]
+
+    def line(self):
+        def number(v):
+            return f"{'n/a':>10}" if math.isnan(v) else f"{v:>10.2f}"
+        counts = " ".join(f"{self.failed[k]:>7}" for k in KINDS)
+        return (f"{self.name:<16} {self.devices:>7} {self.runs:>4} {self.read:>4} {counts} "
+                f"{number(self.mean)} {number(self.sigma)} {number(self.sigma_leak):>11}")
+
+
+def header():
+    kinds = " ".join(f"{k:>7}" for k in KINDS)
+    return (f"{'group':<16} {'devices':>7} {'runs':>4} {'read':>4} {kinds} "
+            f"{'mean vos':>10} {'sigma vos':>10} {'sigma leak':>11}   (uV)")
+
+
+def summary(rows, every, not_run):
+    """Lines of the table and of the root-sum-square, with the groups left out of it, and the
+    pairs that the F-test separates."""
+    lines = [header()] + [r.line() for r in rows] + [every.line(), ""]
+    kinds = ", ".join(KINDS)
+    lines.append(f"failed runs by kind ({kinds}): a stop, aborted run or non-zero exit; an "
+                 "ngspice error line; the bench's checks failed; a figure missing or unreadable")
+
+    short = [f"{r.name} {r.read} of {r.runs}" for r in rows + [every] if r.read < r.runs]
+    if short:
+        lines.append("sigma over fewer samples than were run: " + ", ".join(short))
+
+    within = [r for r in rows if r.read >= 2]
+    square = math.sqrt(sum(r.sigma ** 2 for r in within))
+    missing = [f"{r.name} (under two samples read)" for r in rows if r.read < 2]
+    missing += [f"{g} (not run)" for g in not_run]
+    lines.append(f"root-sum-square of the group sigmas {square:.2f} uV, a lower bound"
+                 + (f" without {', '.join(missing)}" if missing else ""))
+    lines.append("Switching one group on at a time loses the cross terms between groups (the "
+                 "core's offset times the chopper's asymmetry), so the all-mismatch sigma can "
+                 "exceed the root-sum-square.")
+    lines.append(f"all-mismatch sigma {every.sigma:.2f} uV over {every.read} of {every.runs} "
+                 "samples")
+
+    pairs = separated({r.name: (r.read, r.sigma) for r in rows})
+    test = f"two-sided F-test of the variance ratio at {100 * (1 - SEPARATION_LEVEL):.0f} %"
+    if pairs:
+        lines.append(f"separated by a {test}: "
+                     + ", ".join(f"{a} above {b} (p {p:.2g})" for a, b, p in pairs)
+                     + "; no other pair is ranked")
+    else:
+        lines.append(f"no pair of groups is separated by a {test}")
+    return lines
 
 
 def main(argv=None):
@@ -320,10 +460,10 @@ def main(argv=None):
         else:
             futures = [(g, k, pool.submit(run_one, target, spice_dir)) for g, k, target in jobs]
         for g, k, future in futures:
-            _, figures, reason = future.result()
-            results[g][k] = figures
+            _, figures, kind, reason = future.result()
+            results[g][k] = figures if figures is not None else kind
             if figures is None:
-                print(f"{g} sample {k}: FAILED, {reason}", flush=True)
+                print(f"{g} sample {k}: FAILED ({kind}), {reason}", flush=True)
             else:
                 print(f"{g} sample {k}: vos_uv {figures['vos_uv']:.2f}, "
                       f"leak_uv {figures['leak_uv']:.2f}", flush=True)
@@ -331,33 +471,20 @@ def main(argv=None):
     # the all-mismatch samples as signoff ran them
     every = []
     for k, sample in enumerate(samples, 1):
-        figures, reason = judge_log(sample / "run.log")
+        figures, kind, reason = judge_log(sample / "run.log")
         if figures is None:
-            print(f"all sample {k}: FAILED, {reason}")
-        every.append(figures)
+            print(f"all sample {k}: FAILED ({kind}), {reason}")
+        every.append(figures if figures is not None else kind)
 
+    rows = [Row(g, count[g], [results[g][k] for k in sorted(results[g])]) for g in chosen]
+    every = Row("all mismatch", sum(count.values()), every)
     print()
-    print(f"{'group':<16} {'devices':>7} {'runs':>4} {'failed':>6} "
-          f"{'mean vos':>10} {'sigma vos':>10} {'sigma leak':>11}   (uV)")
-    square = 0.0
-    left_out = []
-    for g in chosen:
-        line, sigma = table_row(g, count[g], [results[g][k] for k in sorted(results[g])])
-        if math.isnan(sigma):
-            left_out.append(g)
-        else:
-            square += sigma ** 2
+    for line in summary(rows, every, [g for g in GROUP_NAMES if g not in chosen]):
         print(line)
-    line, sigma_all = table_row("all mismatch", sum(count.values()), every)
-    print(line)
-    print(f"root-sum-square of the group sigmas {math.sqrt(square):.2f} uV"
-          + (f" (without {', '.join(left_out)}, under two samples read)" if left_out else "")
-          + f", all-mismatch sigma {sigma_all:.2f} uV")
 
-    failed = sum(1 for g in chosen for r in results[g].values() if r is None)
-    failed += sum(1 for r in every if r is None)
+    failed = sum(sum(r.failed.values()) for r in rows + [every])
     if failed:
-        print(f"{failed} failed samples")
+        print(f"{failed} failed runs of {sum(r.runs for r in rows + [every])}")
         return 1
     return 0
 

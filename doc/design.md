@@ -125,8 +125,18 @@ sample folder of a `signoff sim` offset run, appends the kit's per-instance swit
 every kit device outside one group, runs ngspice on the copy (three runs at a time, one thread
 each) and reads vos_uv, leak_uv and checks_failed from its log. Devices are picked out of the
 extracted netlists by their cell, model and terminal nets, and every device of ota1, cmfb and sc1
-must fall in exactly one group. A run that stops, prints no figure or fails the bench's checks
-is a failed sample, and the tool then exits non-zero.
+must fall in exactly one group. A run that stops, prints an ngspice error, prints no figure or
+fails the bench's checks is a failed sample, and the tool then exits non-zero.
+
+The table counts every failed run in its group by what failed: a stop (timestep too small, an
+aborted run or a non-zero exit), an ngspice error line, the bench's checks, or a figure missing or
+unreadable. A sigma is taken over the runs that were read, and the tool lists every row read on
+fewer samples than were run. The root-sum-square of the group sigmas is printed as a lower bound,
+with the groups left out of it (under two samples read, or not run). Switching one group on at a
+time loses the cross terms between groups (the core's offset times the chopper's asymmetry), so
+the all-mismatch sigma can exceed it. Groups are ranked only in pairs whose sigmas a two-sided
+F-test of the variance ratio separates at 95 % for the sample counts read, and the tool prints
+those pairs.
 
 | group | devices | what is in it |
 |---|---|---|
@@ -142,42 +152,45 @@ is a failed sample, and the tool then exits non-zero.
 
 The figures below came from `signoff sim signoff/dsm.toml offset --corner tt --samples 8 --out
 build/groups`, then `python3 tools/mismatch_groups.py build/groups --samples 8` (both are `make
-groups`), on 2026-12-23. ota1, cmfb and sc1 are simulated from their extracted layouts at tt. It
-is 8 samples a group, so the figures are a guide and not the row's 30. Figures are in uV.
+groups`), on 2026-12-23. ota1, cmfb and sc1 are simulated from their extracted layouts at tt.
+Of the 80 runs, 25 failed (15 stops and 10 failed checks). The tool of that run did not yet look
+for ngspice error lines, so the table has no column for them, and no run lacked a figure. Figures
+are in uV.
 
 These runs used an earlier setting of the offset bench: gear steps, a plain pulse clock with a
 10 ns ceiling, no check of the chopper's state and a 5 uV shift check. With that setting the
 chopper flop of all-mismatch sample 7 flipped in a retried simulator step (doc/simulation.md),
 which is where its -1195 uV comes from. The bench now runs the wake bench's setting and checks
 the chopper in every phase, and its 30-sample run reads a sigma of 34.8 uV over the 27 samples
-that finished. The table below has not been rerun with the present bench.
+that finished. The table below is to be rerun on the present bench with the present tool.
 
-| group | samples read | failed | mean vos_uv | sigma vos_uv | sigma leak_uv |
-|---|---|---|---|---|---|
-| input_chopper | 6 | 2 | 2.00 | 7.19 | 1.05 |
-| output_chopper | 6 | 2 | 0.27 | 0.16 | 0.08 |
-| ota1_core | 7 | 1 | -10.85 | 20.52 | 2.62 |
-| top_plate | 7 | 1 | 0.10 | 10.22 | 0.67 |
-| bottom_plate | 5 | 3 | -0.13 | 1.01 | 0.07 |
-| reset | 1 | 7 | 0.26 | | |
-| cmfb | 8 | 0 | 0.20 | 0.12 | 0.01 |
-| capacitors | 8 | 0 | -0.65 | 0.88 | 0.02 |
-| rest | 4 | 4 | -0.37 | 1.58 | 6.76 |
-| all mismatch | 3 | 5 | -406.91 | 683.43 | 3.94 |
+| group | runs | read | stopped | failed checks | mean vos_uv | sigma vos_uv | sigma leak_uv |
+|---|---|---|---|---|---|---|---|
+| input_chopper | 8 | 6 | 2 | 0 | 2.00 | 7.19 | 1.05 |
+| output_chopper | 8 | 6 | 2 | 0 | 0.27 | 0.16 | 0.08 |
+| ota1_core | 8 | 7 | 1 | 0 | -10.85 | 20.52 | 2.62 |
+| top_plate | 8 | 7 | 0 | 1 | 0.10 | 10.22 | 0.67 |
+| bottom_plate | 8 | 5 | 2 | 1 | -0.13 | 1.01 | 0.07 |
+| reset | 8 | 1 | 5 | 2 | 0.26 | | |
+| cmfb | 8 | 8 | 0 | 0 | 0.20 | 0.12 | 0.01 |
+| capacitors | 8 | 8 | 0 | 0 | -0.65 | 0.88 | 0.02 |
+| rest | 8 | 4 | 2 | 2 | -0.37 | 1.58 | 6.76 |
+| all mismatch | 8 | 3 | 1 | 4 | -406.91 | 683.43 | 3.94 |
 
-The root-sum-square of the group sigmas is 24.1 uV (reset left out, one sample read), against an
-all-mismatch sigma of 683 uV from only 3 samples. The two do not compare. Of the all-mismatch
-samples, sample 7 reads -1195 uV in all four segments alike, and its checks pass, while no group
-alone comes near it. The groups that matter are the ota1 core (20.5 uV), the top-plate switches
-(10.2 uV) and the input chopper (7.2 uV). The output chopper, the CMFB, the capacitors and the
-bottom-plate switches add about 1 uV or less. The bias and clkgen mismatch moves the leak
-(sigma 6.8 uV) rather than the offset, which fits a change of bias current and so of ota1's gain.
+The root-sum-square of the group sigmas, 24.1 uV, is a lower bound. It leaves out the reset group
+(one sample read) and the cross terms between groups. The all-mismatch sigma of 683 uV rests on
+only 3 of 8 samples, so the two do not compare. Of the all-mismatch samples, sample 7 reads
+-1195 uV in all four segments alike, and its checks pass, while no group alone comes near it.
+We do not rank the groups from this table, because each sigma rests on 1 to 8 samples of a bench
+setting that has since changed. In the 4 samples read of the rest group, the bias and clkgen
+mismatch moved the leak (sigma 6.8 uV) more than the offset, which fits a change of bias current
+and so of ota1's gain.
 
 Note that a device switched off draws no random number (the kit's agauss with zero sigma), so
 the devices left on take other draws than in the all-mismatch sample of the same seed. Every
 group's samples are therefore their own draws, and only the sigmas compare between rows.
 
-Of the 80 runs, 25 failed, and the failures are not spread evenly:
+The 25 failed runs are not spread evenly:
 
 - 15 stopped with "timestep too small" (all-mismatch 1, input_chopper 2, output_chopper 2,
   ota1_core 1, bottom_plate 2, reset 5, rest 2). Two nearly nominal copies (input_chopper and
