@@ -129,8 +129,10 @@ class DcTest(unittest.TestCase):
 
     def test_deck_setting(self):
         text = dc.deck(0.1, "h.spice", "n.spice", 4)
-        self.assertIn(".options method=gear reltol=1e-3", text)
+        self.assertIn(f".include {dc.ROOT}/benches/step.inc", text)
         self.assertIn(" 0 5e-08 uic", text)
+        step = (dc.ROOT / "benches/step.inc").read_text()
+        self.assertIn(".options method=gear reltol=1e-4", step)
 
     def test_run_cost(self):
         # 400 clocks after reset and the 22 us before it: 400 + 2 + 11.264 clocks simulated
