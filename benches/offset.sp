@@ -3,8 +3,9 @@ offset: residual input offset of the chopped first integrator, input at VCM, dri
 * toggle flop and its break-before-make gap), in four segments. Each segment is a release from
 * reset 3 ns after a CLK rise, as the sequencer does it (clock, chopper and reset released
 * together, the chopper from state A), 11 clocks, then three clocks of reset with the clocks
-* stopped. The DAC select follows a set pattern of D and is gated by clkgen's P2 as quant's
-* select is (DP = P2 and D); quant's comparator is left out, since D is set here.
+* stopped. The DAC select follows a set pattern of D and is gated by clkgen's P2 in kit gates as
+* quant's select is (DP = P2 and D); quant's comparator is left out, since D is set here. The
+* enables and the reset lines reach clkgen and int1 through kit cells on VDDD, as in the macro.
 *
 *   segment 0   D = 1, 0, 1, 0 ...   x1 swings between 0 and -0.25 V (mean -0.125 V)
 *   segment 1   D = 0, 1, 0, 1 ...   x1 between 0 and +0.25 V (mean +0.125 V)
@@ -18,14 +19,15 @@ offset: residual input offset of the chopped first integrator, input at VCM, dri
 *   vos_uv     (segment 0 + segment 1) / 2, the offset
 *   leak_uv    (segment 0 - segment 1) / 2, the leak at a mean x1 of -0.125 V
 *   shift_uv   (segment 2 + segment 3) / 2 - 40 uV - vos_uv: the offset read again at twice the
-*              x1 excursion, with 40 uV added at the input. Over 10 uV means that the reading
-*              follows x1 or misreads a known input, and fails the deck (over the 27 mismatch
-*              samples that finished in the first 30-sample run its sigma was 3 uV).
+*              x1 excursion, with 40 uV added at the input. Over 5 uV means that the reading
+*              follows x1 or misreads a known input, and fails the deck. Over 30 mismatch
+*              samples at tt, int1 extracted, the largest was 1.0 uV (`signoff sim
+*              signoff/dsm.toml offset --corner tt`, 2026-12-24).
 * Segments 0 and 1 put D = 1 with opposite chopper states, and segments 2 and 3 with both, so a
 * term of D's alignment to the chopper cancels in vos_uv as well.
 * Sanity: x1 must step by c1 (VREFN - VREFP) = -0.25 V at a D = 1 transfer (+0.25 V at D = 0)
 * in transfers 0 and 1, the chopper must be in state A in both phases of even clocks and in B in
-* odd clocks, and |shift_uv| must stay within 10 uV; otherwise vos_uv = 999.
+* odd clocks, and |shift_uv| must stay within 5 uV; otherwise vos_uv = 999.
 
 .include circuits/int1.spice
 
@@ -64,42 +66,68 @@ rclk clk_s clk 50
 * of the sequencer would. CLK_EN = CHOP_EN = run and INT_RST = !run (rtl/seq.sv).
 .param t0={trel+3n} t1={trel+tseg+3n} t2={trel+2*tseg+3n} t3={trel+3*tseg+3n}
 .param trun={11*ts}
-vrun run 0 pwl(0 0
-+ {t0} 0 {t0+2n} 1 {t0+trun} 1 {t0+trun+2n} 0
-+ {t1} 0 {t1+2n} 1 {t1+trun} 1 {t1+trun+2n} 0
-+ {t2} 0 {t2+2n} 1 {t2+trun} 1 {t2+trun+2n} 0
-+ {t3} 0 {t3+2n} 1 {t3+trun} 1 {t3+trun+2n} 0)
-bclk_en clk_en_s 0 v = v(vddd) * v(run)
-rclk_en clk_en_s clk_en 50
-bchop_en chop_en_s 0 v = v(vddd) * v(run)
-rchop_en chop_en_s chop_en 50
-brst rst_s 0 v = v(vddd) * (1 - v(run))
-rrst rst_s rst 50
-brstb rstb_s 0 v = v(vddd) * v(run)
-rrstb rstb_s rstb 50
+vrun run_s 0 pwl(0 0
++ {t0} 0 {t0+2n} {vddd} {t0+trun} {vddd} {t0+trun+2n} 0
++ {t1} 0 {t1+2n} {vddd} {t1+trun} {vddd} {t1+trun+2n} 0
++ {t2} 0 {t2+2n} {vddd} {t2+trun} {vddd} {t2+trun+2n} 0
++ {t3} 0 {t3+2n} {vddd} {t3+trun} {vddd} {t3+trun+2n} 0)
+rrun run_s run 50
+
+* the sequencer's output stages (benches/macro_tb.inc); inv_1 has buf_1's output devices
+xbuf_clk_en clk_en run vddd 0 sg13g2_buf_1
+xbuf_chop_en chop_en run vddd 0 sg13g2_buf_1
+xinv_int_rst int_rst run vddd 0 sg13g2_inv_1
+
+* integrator reset in both polarities as dsm_core makes it
+xrst_buf rst int_rst vddd 0 sg13g2_buf_2
+xrst_inv rstb int_rst vddd 0 sg13g2_inv_2
+
 vbias_en_s bias_en_s 0 {vddd}
 rbias_en bias_en_s bias_en 50
 
-* D pattern. Clock n (CLK rise at trel + n ts) transfers in its P2, so its D is set from a
-* quarter clock into its P1 to a quarter clock into the next P1. Segment k starts at clock 14 k:
-* segment 0 takes D = 1 on even clocks, segment 1 on odd clocks, and segments 2 and 3 D = 1 where
-* n mod 4 is 0 or 1, which is 1, 1, 0, 0 from clock 28 and 0, 0, 1, 1 from clock 42. The windows
-* m1 and m23 change in the reset between segments.
-vde de 0 pulse(0 1 {trel+0.25*ts} 2n 2n {ts-2n} {2*ts})
-vdo do 0 pulse(0 1 {trel+1.25*ts} 2n 2n {ts-2n} {2*ts})
-vdq dq 0 pulse(0 1 {trel+0.25*ts} 2n 2n {2*ts-2n} {4*ts})
-vm1 m1 0 pwl(0 0 {t1-ts} 0 {t1-ts+2n} 1 {t2-ts} 1 {t2-ts+2n} 0)
-vm23 m23 0 pwl(0 0 {t2-ts} 0 {t2-ts+2n} 1)
-bd dsel 0 v = v(de) * (1 - v(m1) - v(m23)) + v(do) * v(m1) + v(dq) * v(m23)
-* DAC select as quant makes it: DP = P2 and D, DN = P2 and not D, with their complements
-bdp dp_s 0 v = v(p2) * v(dsel)
-bdn dn_s 0 v = v(p2) * (1 - v(dsel))
-bdpb dpb_s 0 v = v(vddd) - v(dp_s)
-bdnb dnb_s 0 v = v(vddd) - v(dn_s)
-rdp dp_s dp 50
-rdpb dpb_s dpb 50
-rdn dn_s dn 50
-rdnb dnb_s dnb 50
+* D pattern at VDDD levels, 2 ns edges. Clock n (CLK rise at tc(n)) transfers in its P2, so its
+* D is set from a quarter clock into its P1 to a quarter clock into the next P1. Segment k starts
+* at clock 14 k: segment 0 takes D = 1 on even clocks, segment 1 on odd clocks, and segments 2
+* and 3 D = 1 where n mod 4 is 0 or 1, which is 1, 1, 0, 0 from clock 28 and 0, 0, 1, 1 from
+* clock 42. The pattern changes in the reset between segments, 3 ns after the CLK rises of clocks
+* 13 and 27 (clock 12's D ends there).
+.func tc(n) {trel + n*ts}
+vd d_s 0 pwl(0 0
+* segment 0
++ {tc(0.25)} 0 {tc(0.25)+2n} {vddd} {tc(1.25)} {vddd} {tc(1.25)+2n} 0
++ {tc(2.25)} 0 {tc(2.25)+2n} {vddd} {tc(3.25)} {vddd} {tc(3.25)+2n} 0
++ {tc(4.25)} 0 {tc(4.25)+2n} {vddd} {tc(5.25)} {vddd} {tc(5.25)+2n} 0
++ {tc(6.25)} 0 {tc(6.25)+2n} {vddd} {tc(7.25)} {vddd} {tc(7.25)+2n} 0
++ {tc(8.25)} 0 {tc(8.25)+2n} {vddd} {tc(9.25)} {vddd} {tc(9.25)+2n} 0
++ {tc(10.25)} 0 {tc(10.25)+2n} {vddd} {tc(11.25)} {vddd} {tc(11.25)+2n} 0
++ {tc(12.25)} 0 {tc(12.25)+2n} {vddd} {tc(13)+3n} {vddd} {tc(13)+5n} 0
+* segment 1
++ {tc(13.25)} 0 {tc(13.25)+2n} {vddd} {tc(14.25)} {vddd} {tc(14.25)+2n} 0
++ {tc(15.25)} 0 {tc(15.25)+2n} {vddd} {tc(16.25)} {vddd} {tc(16.25)+2n} 0
++ {tc(17.25)} 0 {tc(17.25)+2n} {vddd} {tc(18.25)} {vddd} {tc(18.25)+2n} 0
++ {tc(19.25)} 0 {tc(19.25)+2n} {vddd} {tc(20.25)} {vddd} {tc(20.25)+2n} 0
++ {tc(21.25)} 0 {tc(21.25)+2n} {vddd} {tc(22.25)} {vddd} {tc(22.25)+2n} 0
++ {tc(23.25)} 0 {tc(23.25)+2n} {vddd} {tc(24.25)} {vddd} {tc(24.25)+2n} 0
++ {tc(25.25)} 0 {tc(25.25)+2n} {vddd} {tc(26.25)} {vddd} {tc(26.25)+2n} 0
+* segments 2 and 3
++ {tc(28.25)} 0 {tc(28.25)+2n} {vddd} {tc(30.25)} {vddd} {tc(30.25)+2n} 0
++ {tc(32.25)} 0 {tc(32.25)+2n} {vddd} {tc(34.25)} {vddd} {tc(34.25)+2n} 0
++ {tc(36.25)} 0 {tc(36.25)+2n} {vddd} {tc(38.25)} {vddd} {tc(38.25)+2n} 0
++ {tc(40.25)} 0 {tc(40.25)+2n} {vddd} {tc(42.25)} {vddd} {tc(42.25)+2n} 0
++ {tc(44.25)} 0 {tc(44.25)+2n} {vddd} {tc(46.25)} {vddd} {tc(46.25)+2n} 0
++ {tc(48.25)} 0 {tc(48.25)+2n} {vddd} {tc(50.25)} {vddd} {tc(50.25)+2n} 0
++ {tc(52.25)} 0 {tc(52.25)+2n} {vddd} {tc(54.25)} {vddd} {tc(54.25)+2n} 0)
+rd d_s d 50
+
+* DAC select as quant makes it from the latch's Q and QB: DP = P2 and D, DN = P2 and not D, and
+* their complements. nand2_1 for the select, inv_2 (2.24u / 1.48u) for quant's 2u / 1u drivers.
+xinv_db db d vddd 0 sg13g2_inv_1
+xsel_p sel_p p2 d vddd 0 sg13g2_nand2_1
+xdp dp sel_p vddd 0 sg13g2_inv_2
+xdpb dpb dp vddd 0 sg13g2_inv_2
+xsel_n sel_n p2 db vddd 0 sg13g2_nand2_1
+xdn dn sel_n vddd 0 sg13g2_inv_2
+xdnb dnb dn vddd 0 sg13g2_inv_2
 
 * the blocks
 xbias vdda 0 bias_en ib1 ib2 bok bias
@@ -141,19 +169,23 @@ xcw_cmpclk cmpclk 0 cparasitic c=25f
 xcw_rst rst 0 cparasitic c=50f
 xcw_rstb rstb 0 cparasitic c=50f
 xcw_ib1 ib1 0 cparasitic c=30f
+* local nets of the DAC select, as in quant
+xcp_d d 0 cparasitic c=3f
+xcp_db db 0 cparasitic c=3f
+xcp_sel_p sel_p 0 cparasitic c=2f
+xcp_sel_n sel_n 0 cparasitic c=2f
 
-* The wake bench's setting: damped trapezoidal steps with trtol 7 and the dense clock. With a
-* plain pulse clock and gear steps the run stopped with "timestep too small" after a CLK edge at
-* ceilings of 5 and 20 ns, and at 10 ns one mismatch sample flipped the chopper flop's slave
-* latch between two clock edges with every input of the latch at rest: a retried step that
-* converged to the latch's other state (doc/simulation.md). The deck checks the chopper's state
-* in every phase for that reason. 1 TOhm and 1 fF from every node, as in the other benches.
-.options method=trap xmu=0.4 reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15
+* step control (benches/step.inc: gear, reltol 1e-4) with the dense clock, a 20 ns ceiling and
+* xtrtol 7. A retried step once landed the chopper flop's slave latch in its other state with
+* every input of the latch at rest (doc/simulation.md), so the deck checks the chopper's state in
+* every phase.
+.include benches/step.inc
 .control
 set num_threads=1
 set xtrtol=7
 save v(x1p) v(x1n) v(cha) v(vddd)
 tran 1n 105u 0 20n
+rusage time
 let x1 = v(x1p) - v(x1n)
 let ts = 1.953125u
 let c1 = 0.25
@@ -235,7 +267,7 @@ let seg3_uv = vos[3] * 1e6
 let vos_uv = (seg0_uv + seg1_uv) / 2
 let leak_uv = (seg0_uv - seg1_uv) / 2
 let shift_uv = (seg2_uv + seg3_uv) / 2 - 40 - vos_uv
-if abs(shift_uv) > 10
+if abs(shift_uv) > 5
   let bad = bad + 1
   echo "check: twice the x1 excursion with 40 uV at the input reads $&shift_uv uV off"
 end
