@@ -167,3 +167,35 @@ are in the README.
        sample, doc/simulation.md).
      - ``offset``: the chopper check passes in every sample that finished and fails the flipped
        one (seed 7 with gear steps and a 10 ns ceiling). Closed.
+   * - R7
+     - The overload bench returned the input at 64.5 us, between the first trip (CLK rise 30)
+       and READY's return (rise 34), so ``ready_back_clocks`` read the blanking count whatever
+       the loop did, and the detector never met a wound-up loop with READY high.
+     - serious
+     - The input returns at 95.75 us, eleven bits into the run of equal bits that the restarted
+       loop builds. ``tools/overload_post.py`` fails the run unless READY is high at the return
+       and a run of at least 8 equal bits reaches it.
+     - ``overload`` at tt (CI) and ss_cold (``signoff sim signoff/dsm.toml overload --corner
+       ss_cold``, 2026-12-24): 11 equal bits at the return, the run ends at 19 bits, one short
+       of K = 20, so READY stays high (``ready_back_clocks`` 0). A second trip is exercised only
+       by the post's unit tests. Closed; ff_hot not run.
+   * - R8
+     - The recovery mean over 93 bits carried the loop's state term, about 0.36 %FS per volt of
+       x2's second difference, and read 0.50113 (tt) and 0.50204 (ss_cold) at 0.5 FS.
+     - normal
+     - The post adds the state term back from x2, read before each deciding CLK fall, and fails
+       the run when c1 or c2 fitted from the window's states is more than 10 % off nominal.
+     - Unit tests on the loop equations (exact to 1e-6 of a sinc2 step; a wrong sign, a factor
+       of 2 or a clock's shift fails). ``overload``: 0.50064 at tt and 0.50068 at ss_cold over
+       77 bits (raw 0.49507 and 0.49638), the rest from ota2 clipping in the window's first six
+       clocks. Closed.
+   * - R9
+     - ``tools/mismatch_groups.py`` dropped failed runs, and the group table printed a
+       root-sum-square over the groups that had two readings or more as if it were the whole.
+     - normal
+     - Failed runs are counted by kind (stop, ngspice error, failed checks, missing figure),
+       rows read on fewer samples than were run are named, the root-sum-square is printed as a
+       lower bound with the groups left out, and groups are ranked only in pairs that a
+       two-sided F-test at 95 % separates. The ranking in doc/design.md is withdrawn.
+     - Unit tests in ``tests/test_mismatch_groups.py``. The table itself is still the earlier
+       bench's (25 of 80 runs failed) and is to be rerun on the present bench. Open.

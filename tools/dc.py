@@ -11,7 +11,7 @@ reset is released, and prints for each input the sinc2-weighted mean of the firs
 
     mean_fs_<tag> = ...   err_pct_fs_<tag> = ...   err_pct_fs = ...   (whole circuit, transistors)
 
-Then it takes the model's parameters from block runs at the same corner (tools/model_params.py),
+Alongside, it takes the model's parameters from block runs at the same corner (tools/model_params.py),
 runs the model for the same 400 clocks at each input and prints the largest difference of the
 two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves fewer than 400 bits.
 
@@ -19,8 +19,9 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 
 `make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
 signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
-The three runs cost about 2.5 CPU-hours a corner, so the bench runs at tt alone unless
-DSM_DC_ALL_CORNERS=1 is set (make sweep sets it).
+With benches/step.inc a run takes about 80 CPU-minutes (about 4,800 CPU-seconds at tt), and
+ss_cold and ff_hot would take CI over its 100 minutes on 8 cores, so the bench runs at tt alone
+unless DSM_DC_ALL_CORNERS=1 is set (make sweep sets it).
 --model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
 """
 import argparse
@@ -264,11 +265,15 @@ CI_CORNERS = ("tt",)
 def run(inputs, clocks, minutes):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in CI_CORNERS and os.environ.get("DSM_DC_ALL_CORNERS") != "1":
-        raise SystemExit(f"dc: not run at corner {corner!r}: three 400-clock runs of the whole circuit "
-                         f"cost about 2.5 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
+        raise SystemExit(f"dc: not run at corner {corner!r} in CI: three 400-clock runs of the whole circuit "
+                         f"cost about 4 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
     top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")
+    # The model's block runs go alongside the transistor runs: they take minutes, the longest
+    # transistor run sets the bench's time, and signoff ends the bench after 115 minutes.
+    model_pool = ThreadPoolExecutor(max_workers=1)
+    model_future = model_pool.submit(model_means, inputs, clocks, top)
     cancel = threading.Event()
     with ThreadPoolExecutor(max_workers=len(inputs)) as pool:
         outcomes = list(pool.map(lambda u: (u, *run_input(u, top, header, netlist, clocks, minutes, vddd, cancel)),
@@ -295,8 +300,8 @@ def run(inputs, clocks, minutes):
     worst, at = sinc2.worst_error([(u, m) for u, m, _t, _c in results])
     print(f"err_pct_fs = {worst:.4f}")
 
-    # the model at the same inputs, after the transistor runs so that at most three runs share the CPU
-    model, _params = model_means(inputs, clocks, top)
+    model, _params = model_future.result()
+    model_pool.shutdown()
     transistors = {u: m for u, m, _t, _c in results}
     for u in inputs:
         print(f"mean_model_fs_{tag(u)} = {model[u]:.5f}")

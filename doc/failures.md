@@ -243,3 +243,39 @@ The dc bench reran a stopped input with lower step ceilings, and the 40 ns rerun
 finished at 0.005 %FS. signoff still voided the run, because the command's output held
 ngspice's stop. The bench now runs each input once, and at the first stop it ends the others
 and fails. The dc rows at tt are pending with that stop.
+
+## The overload bench returned the input inside the blanking
+
+The overload bench stepped the input back to 0.5 FS at 64.5 us, between the first trip (CLK
+rise 30) and READY's return (rise 34). overload_ready therefore read the blanking count, 2 clocks,
+whatever the loop did, and the detector never met a wound-up loop with READY high. The input now
+returns at 95.75 us, eleven bits into the run of equal bits that the restarted loop builds, and
+tools/overload_post.py fails the run unless READY is high at the return and a run of at least 8
+equal bits reaches it.
+
+## The recovery mean read the loop's states at the window's ends
+
+A sinc2 mean over 93 bits carries a term of about Δ²x2 / (c1 c2 Σw), 0.36 %FS per volt of x2's
+second difference, so the overload bench read 0.50113 at tt and 0.50204 at ss_cold against the
+dc bench's 0.50005 over 400 bits. The post now adds that term back from x2, read before each
+deciding CLK fall, and fails the run when c1 or c2 fitted from the window's states is more than
+10 % off nominal.
+
+## The group tool dropped failed runs
+
+tools/mismatch_groups.py left failed runs out of its statistics and printed the root-sum-square
+over the groups that had two readings or more, and the design notes then ranked groups whose
+sigmas rested on 1 to 8 samples. The tool now counts every failure by kind, names the rows read
+on fewer samples than were run, labels the root-sum-square a lower bound with the groups left out,
+and ranks only pairs that a two-sided F-test at 95 % separates.
+
+## Offset bench misread under trapezoidal steps
+
+With damped trapezoidal steps at reltol 1e-3 the offset bench's shift reading reached 6.5 uV in
+four mismatch samples, so its limit had been raised to 10 uV, and 3 of 30 samples stopped with
+"timestep too small". The setting also misread the offset itself. Without mismatch the kit-cell
+deck read an offset of 5.24 uV and a leak of 39.5 uV with those steps, against -0.12 and 29.9 uV
+with gear steps at reltol 1e-4 (plain ngspice runs of copies of the deck, tt, 2026-12-24). The
+bench now takes benches/step.inc and the shift limit is back at 5 uV. Over its 30 samples at tt
+every run finished and the largest shift reading was 1.0 uV (`signoff sim signoff/dsm.toml
+offset --corner tt`, 2026-12-24, int1 extracted).
