@@ -2,7 +2,7 @@
 #   make            build what the benches need (the sequencer for d_cosim)
 #   make run        the whole modulator at typical on one DC input (U, default 0.1 FS) for 160
 #                   clocks, printing the bitstream's sinc2-weighted mean
-#   make sweep      the whole circuit at six DC inputs, 400 clocks each, at one corner (C)
+#   make sweep      the whole circuit at six DC inputs, 160 clocks each, at one corner (C)
 #   make test       what CI runs: build, lint, unit tests, signoff run on each configuration,
 #                   then the pending list
 #   make loop       the loop equations' report (tools/loop.py)
@@ -112,11 +112,12 @@ flow:
 run: all
 	DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
 
-# the whole circuit at six DC inputs across the stable range, 400 clocks each, at one corner
-# (doc/simulation.md; outside CI, about 45 CPU-minutes a run, six runs side by side)
-SWEEP_INPUTS := -0.72,-0.5,-0.2,0.05,0.3,0.7
+# the whole circuit at six DC inputs across the stable range, 160 clocks each, at one corner: the
+# step control's stop-rate bar (doc/simulation.md; outside CI, about 30 CPU-minutes a run, six
+# runs side by side)
+SWEEP_INPUTS := -0.7,-0.4,-0.1,0.1,0.5,0.7
 sweep: all
-	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
+	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
 
 # the offset's sigma by device group (doc/design.md), outside CI: 8 all-mismatch samples, then
 # 8 samples for each of the nine groups, about 3 CPU-minutes a run, three runs at a time.

@@ -88,8 +88,8 @@ are in the README.
      - The whole-circuit dc bench may take 48 minutes a corner.
      - serious
      - Three inputs as single-thread runs side by side; time step free between edges.
-     - ``dc`` at tt in CI (gear steps, dense clock points, 1 fF on every node); ss_cold and
-       ff_hot cost 2.5 CPU-hours each and run outside CI. Open for those two corners.
+     - ``dc`` at tt in CI (``benches/step.inc``); ss_cold and ff_hot cost about 4 CPU-hours each
+       and would take CI past 100 minutes, so they run outside CI. Open for those two corners.
    * - R1
      - OTA cascodes leave the PMOS sources short of headroom at ff 85 C 1.14 V; gain at the
        swing edge 55 and 45 dB (ota1), 50 and 42 dB (ota2).
@@ -136,7 +136,8 @@ are in the README.
      - serious
      - 1 fF from every node (cshunt) and dense time points along each clock edge; the dc bench
        also uses gear steps.
-     - ``wake`` at three corners and ``dc`` at tt: run. Closed.
+     - ``wake`` at three corners and ``dc`` at tt: run. Reopened as S1, because the stops went on
+       at about one run in ten.
    * - Case 4
      - sc1's reset TGs clear Ci1 with a time constant of about 1.2 us at ss 0 C, so the
        overload detector's one-clock reset leaves about a fifth of x1.
@@ -153,17 +154,21 @@ are in the README.
      - serious
      - The offset is the mean of two segments with opposite x1 means, and the leak is printed
        as ``leak_uv``. Two more segments at twice the excursion, with 40 uV at the input, must
-       read the same offset within 10 uV (``shift_uv``), or the deck fails.
+       read the same offset within 5 uV (``shift_uv``), or the deck fails.
      - ``offset`` with no mismatch: offset 0.50 uV, leak 42.8 uV, shift 0.05 uV. Over the 27 of
        30 mismatch samples that finished: mean 2.1 uV, sigma 34.8 uV, 106 uV as |mean| +
        3 sigma, leak 30.8 uV (``signoff sim signoff/dsm.toml offset --corner tt``,
-       2026-12-23). The row stays pending.
+       2026-12-23). With ``benches/step.inc`` and the select logic from kit cells: offset -0.12 uV,
+       leak 29.9 uV with no mismatch, and over all 30 samples mean 2.0 uV, sigma 24.5 uV,
+       75.6 uV as |mean| + 3 sigma, largest shift 1.0 uV (``signoff sim signoff/dsm.toml offset
+       --corner tt``, 2026-12-24). Met.
    * - Case 5
      - The offset bench drove the first integrator from behavioural phase and chopper sources,
        while the residual offset is set by clkgen's edges and the chopper's break-before-make gap.
      - normal
-     - The bench runs clkgen with the sequencer's enables, and checks the chopper's state in both
-       phases of every clock (a retried simulator step flipped the chopper flop in one mismatch
+     - The bench runs clkgen with the sequencer's enables, builds the enables, the reset lines and
+       the DAC select from kit cells (no behavioural source between blocks), and checks the
+       chopper's state in both phases of every clock (a retried simulator step flipped the chopper flop in one mismatch
        sample, doc/simulation.md).
      - ``offset``: the chopper check passes in every sample that finished and fails the flipped
        one (seed 7 with gear steps and a 10 ns ceiling). Closed.

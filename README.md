@@ -20,19 +20,20 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 The whole modulator converts on transistors: every leaf cell, the two integrator levels and the
 top level simulate together in ngspice with the sequencer beside them in Icarus (d_cosim), and
-the dc bench reads the bitstream mean within 0.005 %FS of the input at tt in CI. The first
-integrator (ota1, cmfb, sc1) and the bias are drawn by script (`layout/int1.py`,
-`layout/bias.py`) and pass DRC and LVS in `signoff/int1.toml`; `signoff/dsm.toml` simulates ota1,
-cmfb and sc1 from their extraction and the other cells from their schematics. The real-number
+the dc bench reads the bitstream mean within 0.01 %FS of the input at tt in CI. Every
+whole-circuit bench and the offset bench share one step control (`benches/step.inc`, gear at
+reltol 1e-4), chosen on its measured stop rate (`doc/simulation.md`). The first integrator (ota1,
+cmfb, sc1) and the bias are drawn by script (`layout/int1.py`, `layout/bias.py`) and pass DRC and
+LVS in `signoff/int1.toml`; `signoff/dsm.toml` simulates ota1, cmfb and sc1 from their extraction
+and the other cells from their schematics. The residual offset of the extracted first integrator
+is 75.6 uV as |mean| + 3 sigma over its 30 mismatch samples, against 100 uV. The real-number
 model (`rtl/dsm_model.sv`) takes its parameters from block runs at each corner and meets the SNDR
 row at all three. The sequencer has its overload detector, a self-checking bench, a reset test
 and a routed flow. The datasheet is `doc/datasheet.md`.
 
-Open, each with its reason and best figure in `signoff/pending`: the residual offset over
-mismatch (106 uV against 100 uV over the 27 of 30 samples that finished), ota1's gain at the
-swing edge at ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and the dc bench with the
-model's agreement: at tt its +0.5 FS input stops with "timestep too small" (doc/simulation.md),
-and at ss_cold and ff_hot CI does not run it for its cost.
+Open, each with its reason and best figure in `signoff/pending`: ota1's gain at the swing edge at
+ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and dc and the model's agreement at ss_cold
+and ff_hot, which CI does not run because they would take it past 100 minutes on 8 cores.
 
 Results of CI (`bash .ci/run` on a clean clone, 2026-12-23, commit b5641bf); "schematic" in a status means that
 some cell of that bench was simulated from its schematic, and the first integrator's rows use
@@ -76,11 +77,8 @@ its extracted cells:
 <!-- end of the generated results table -->
 
 dc and model_agreement are judged at every corner, so their table cells stay empty: at tt the
-dc bench of this run read -0.40005, +0.10005 and +0.50005 FS (dc_typical 0.005 %FS) and the model
--0.40000, +0.10000 and +0.50005 (agreement 0.005 %FS); at ss_cold and ff_hot it does not run in
-CI. That CI run took 61 minutes of wall time on 8 cores and 241 CPU-minutes, so on a 2-core
-machine it would need about 120 minutes, at the hard limit; the dc bench alone takes about 150
-of those CPU-minutes.
+dc bench of this run read @@DC_TT@@; at ss_cold and ff_hot it does not run in CI. That CI run
+took @@CI_WALL@@ of wall time on 8 cores and @@CI_CPU@@ CPU-minutes.
 
 The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
 ngspice; the flow's power estimate of the sequencer is 0.88 uW (`signoff sim signoff/dsm.toml
@@ -91,57 +89,50 @@ um2, cmfb 1015 um2, bias 4651 um2, each with zero DRC errors and an LVS match; i
 82.9 to 87.6 deg over tt, ss_cold and ff_hot. The pictures are `doc/int1_layout.png` and
 `doc/seq_layout.png` (`make plots`).
 
-offset (`benches/offset.sp`, int1 extracted and driven by clkgen, tt, in CI): 0.50 uV with no
-mismatch, and the integrator's finite-gain leak, which the bench prints apart, 42.8 uV
-(`signoff sim --samples 0`, 2026-12-23). Over the 27 of its 30 mismatch samples that finished,
-mean 2.1 uV and sigma 34.8 uV, 106 uV as |mean| + 3 sigma; 3 samples stopped with "timestep too
-small" (`signoff sim signoff/dsm.toml offset --corner tt`, 2026-12-23). The attempts that brought
-it from 1043 uV, and the earlier reading of the leak as offset, are in doc/failures.md.
-
-dc outside CI (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss_cold`,
-2026-12-23, on the netlist before ota1's last redesign): -0.4, +0.1 and +0.5 FS read -0.40005,
-+0.10005 and +0.50005 (0.005 %FS). ff_hot has not been run.
+offset (`benches/offset.sp`, int1 extracted and driven by clkgen, its enables, reset and DAC
+select from kit cells, tt, in CI): -0.12 uV with no mismatch, and the integrator's finite-gain
+leak, which the bench prints apart, 29.9 uV (`signoff sim signoff/dsm.toml offset --corner tt
+--samples 0`, 2026-12-24). Over its 30 mismatch samples, all finished, mean 2.0 uV and sigma
+24.5 uV, 75.6 uV as |mean| + 3 sigma; the largest shift reading was 1.0 uV against the deck's
+5 uV check (`signoff sim signoff/dsm.toml offset --corner tt`, 2026-12-24). The earlier 106 uV
+over 27 samples came from damped trapezoidal steps at reltol 1e-3 and behavioural select logic;
+doc/failures.md has the attempts.
 
 ota1_noise has no row of its own; the model bench runs it at each corner (an estimate from
 .noise; doc/datasheet.md gives the figures).
 
-Crossings of the corners (`make crossings`, then `make crossings-doc`, outside CI, 2026-12-23, on
-the current netlists) are plain `signoff sim ... --at` runs, and the passive crossings run through
+Crossings of the corners (`make crossings`, then `make crossings-doc`, outside CI, 2026-12-23)
+are plain `signoff sim ... --at` runs, and the passive crossings run through
 `crossings/passives.toml`; `doc/crossings.md` holds what signoff printed. Of 56 runs at 8
 crossings, 55 finished. ota1's swing-edge gain misses 60 dB at ff 85 C 1.14 V (53.6 dB), ss 85 C
-1.14 V (52.8 dB) and ff with wcs passives at VDDA 1.14 V (57.3 dB); the wake run at ff 85 C with
-both supplies at 1.14 V stopped with "timestep too small".
+1.14 V (52.8 dB) and ff with wcs passives at VDDA 1.14 V (57.3 dB). The wake run at ff 85 C with
+both supplies at 1.14 V, which stopped there, finishes with `benches/step.inc` and meets every
+wake row (`make build/crossings/ff_low_supply/wake.txt`, 2026-12-24: active power 56.2 uW,
+power-down current 0.138 uA, READY at 11.73 us); doc/crossings.md still holds the stopped run,
+because the other crossings were not rerun with the new setting.
 
 Overload recovery (`benches/overload.sp`, tools/overload_post.py, rows overload_trip,
-overload_ready and overload_recovery at tt in CI): woken at 0.95 FS, the detector trips 27 clocks
-after the reset release, READY is back 2 clocks after the input returns to 0.5 FS, and the sinc2
-mean of the 93 bits after it reads 0.50113 FS at tt and 0.50204 at ss_cold (`signoff sim
-signoff/dsm.toml overload --corner C`, 2026-12-23, outside CI at ss_cold). One reset clock takes
-x1 from 164 mV to 3.6 mV at ss_cold, which closes review Case 4.
+overload_ready and overload_recovery at tt in CI): woken at 0.95 FS, the detector trips at CLK
+rise 30 and READY is back at 34. The input returns to 0.5 FS at 95.75 us, eleven equal bits into
+the restarted loop's run, with READY high. That run ends at 19 bits, one short of K, so READY
+stays high. The sinc2 mean of the 77 bits after the return, with the loop's state term from x2
+added back, reads 0.50064 FS at tt and 0.50068 at ss_cold (raw 0.49507 and 0.49638; `signoff sim
+signoff/dsm.toml overload --corner C`, 2026-12-24, ss_cold outside CI).
 
 Whole-circuit runs and their stops are described in `doc/simulation.md`: a retried step starts
 from the failed Newton iterate and the kit's compiled models have no voltage limiting, so a run
-can end in NaN. A pulse-clock setting at half the CPU stopped on 25 of 31 runs, so the dc bench
-keeps its dense clock and reruns a stopped input at a lower step ceiling.
+can end in NaN. @@BAR@@
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
 largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
-Simulation cost of the whole circuit (415 MOS in the project's cells, ota1, cmfb and sc1 with their
-extracted wiring, and 26 in kit cells), at tt on one thread: the dc bench's setting (gear, reltol 1e-3, 1 fF
-from every node, the clock's dense time points along and after each edge) takes about 630 time
-points and 7 CPU-seconds a clock, so its three 400-clock runs took 145 CPU-minutes and 51 minutes
-of wall time side by side (`signoff sim`, 2026-12-22). Trapezoidal steps cost about two thirds of
-that but stopped with "timestep too small" on about one run in three; with a plain pulse clock
-every setting stopped within 40 clocks (doc/failures.md).
+Simulation cost of the whole circuit (415 MOS in the project's cells, ota1, cmfb and sc1 with
+their extracted wiring, and 26 in kit cells), at tt on one thread with `benches/step.inc`: about
+870 accepted and 160 rejected time points a clock, and about 11.6 CPU-seconds a clock on the
+loaded machine (4,800 CPU-seconds for a 400-clock dc run, 2026-12-24). @@COST@@
 
-Cost of CI (`bash .ci/run` on a clean clone, 2026-12-23, commit d0b20bd, 8 cores): 3492 s of
-wall time and 349 CPU-minutes. Each bench's share in run-minutes, from the file times of its run
-folders (one thread a run, on the loaded machine): offset 172 (30 samples), wake 63 (three
-corners), dc 57 (three inputs, ended after 19 minutes when +0.5 FS stopped), overload 20, model 9,
-int1_loop 8, int2_loop 6, and under 3 each for int1_settle, seq_flow, bias_start, chop_start and
-seq_tb.
+@@CI_SHARES@@
 
 ## How to run
 
@@ -157,7 +148,8 @@ seq_tb.
   violations, slack and power.
 - `make bench B=model C=tt` runs the model bench at one corner (about 2 CPU-minutes), and
   `python3 tools/sndr.py BITS --tone HZ` reads the SNDR of any bitstream file.
-- `make sweep C=tt` runs the dc bench at six DC inputs for 400 clocks (doc/simulation.md).
+- `make sweep C=tt` runs the dc bench at six DC inputs for 160 clocks, the step control's
+  stop-rate bar (doc/simulation.md).
 - `make groups` runs the offset bench over 8 mismatch samples and then
   `tools/mismatch_groups.py`, which reruns each sample with mismatch in one device group of the
   first integrator at a time (about 220 CPU-minutes, outside CI; doc/design.md has the table).

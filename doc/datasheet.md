@@ -136,32 +136,36 @@ reset ends, so it is low for N_BLANK + 1 = 4 clocks. Within the stable range the
 trips the detector every 21 clocks, so READY is then low for 4 of every 21 clocks.
 
 The overload bench (`benches/overload.sp`, figures by `tools/overload_post.py`) wakes the whole
-macro at 0.95 FS, above the stable range, and returns the input to 0.5 FS. The first trip comes
-27 clocks after the wake-up release (59.6 us), with x2 run out past 1.1 V and x1 at 164 mV.
-The input returns 2.5 clocks later, while READY is still low, so the loop restarts at 0.5 FS from
-whatever the one reset clock left in the integrators. The mean is taken over the bits from
-READY's return to the end of the run.
+macro at 0.95 FS, above the stable range. The first trip comes at CLK rise 30 (59.6 us), with x2
+run out past 1.1 V and x1 at 164 mV, and READY is back at rise 34. The restarted loop at 0.95 FS
+winds up again, and the input returns to 0.5 FS at 95.75 us, eleven equal bits into that run,
+with READY high. The post fails the run unless READY is high at the return and at least 8 equal
+bits reach it. The mean is taken over the bits after READY is back and the input has returned,
+and the loop's state term, the second difference of x2 over the window divided by c1 c2 and the
+sum of the sinc2 weights, is added back, because a window this short would otherwise read the
+states at its ends (0.36 %FS per volt of that second difference at 93 bits).
 
 | figure | tt | ss_cold | row (limit) |
 |---|---|---|---|
 | trips while at 0.95 FS | 1 | 1 | overload_trip (min 1) |
-| READY back after the input returns (clocks) | 2 | 2 | overload_ready (max 24) |
-| bits after READY is back | 93 | 93 | |
-| sinc2-weighted mean (FS) | 0.50113 | 0.50204 | |
-| error against 0.5 FS (%FS) | 0.113 | 0.204 | overload_recovery (max 0.5) |
-| x1 at the trip, and after the reset clock (mV) | 164.0, 0.003 | 163.8, 3.6 | |
+| equal bits at the return | 11 | 11 | |
+| READY back after the input returns (clocks) | 0 | 0 | overload_ready (max 24) |
+| bits after the return | 77 | 77 | |
+| sinc2-weighted mean, raw (FS) | 0.49507 | 0.49638 | |
+| state term (FS) | 0.00557 | 0.00429 | |
+| sinc2-weighted mean with the state term (FS) | 0.50064 | 0.50068 | |
+| error against 0.5 FS (%FS) | 0.064 | 0.068 | overload_recovery (max 0.5) |
+| x1 at the trip, and after the reset clock (mV) | 163.9, 0.003 | 163.7, 3.65 | |
 
 These come from the transistors (ota1, cmfb and sc1 extracted, the other cells from their
-schematics, the sequencer in Icarus), run by `signoff sim signoff/dsm.toml overload --corner tt
---out build/signoff/overload_tt` and `--corner ss_cold --out build/signoff/overload_ss_cold` on
-2026-12-23, with the dc bench's simulator settings. CI runs the tt case. ff_hot has not been run.
-The run stops at 249.5 us, where the bench clock build/clock.inc ends, so the mean covers 93
-bits against the dc bench's 400. At ss_cold sc1's reset switches clear Ci1 slowly, yet one reset
-clock took x1 from 164 mV to 3.6 mV and cleared x2, and the loop converted 0.5 FS as at tt.
-
-READY can take longer than in this run. If the input returns early in a run of equal bits that
-goes on to trip, READY comes back up to K + N_BLANK + 1 = 24 clocks (47 us) after the return, and
-the overload_ready row allows that much. The bench covers only a return inside the blanking.
+schematics, the sequencer in Icarus), run by `signoff sim signoff/dsm.toml overload --corner tt`
+and `--corner ss_cold` on 2026-12-24 with `benches/step.inc`. CI runs the tt case. ff_hot has not
+been run. The run at 0.95 FS reaches 19 equal bits after the return, one short of K, so the
+detector does not trip again and READY stays high. The error that remains comes from ota2, which
+clips x2 near 1.1 to 1.2 V in the window's first six clocks; windows that start after it read
+0.49996 to 0.50004. If the input returns early in a run of equal bits that goes on to trip, READY
+comes back up to K + N_BLANK + 1 = 24 clocks (47 us) after the return, and the overload_ready row
+allows that much. That case is covered by the post's unit tests, not by a circuit run.
 
 ## Power
 
@@ -197,6 +201,27 @@ From the extracted ota1, cmfb, sc1 and bias, run by `signoff sim signoff/int1.to
 --corner tt --out build/signoff/int1_loop_tt` on 2026-12-23. The bench printed pm_deg = 87.55
 (crossover 5.61 MHz), pm_p1_deg = 79.78 and pm_cm_deg = 88.49. The deck writes this state's .ac
 data to `int1_loop_ac.txt` in its run folder, and its printed figures are unchanged by that.
+
+## Residual offset
+
+The first integrator is chopped at its input and inside ota1, so what remains of its offset is
+switch charge that the choppers do not reach. The offset bench (`benches/offset.sp`) drives the
+extracted integrator from clkgen, with the enables, the reset and the DAC select from kit cells,
+and reads the drift of x1 over eight transfers in four segments. The offset is the mean of two
+segments whose x1 means are opposite, so the integrator's finite-gain leak cancels, and the bench
+prints the leak apart.
+
+| figure (tt, int1 extracted) | no mismatch | 30 mismatch samples |
+|---|---|---|
+| offset, vos_uv (uV) | -0.12 | mean 2.0, sigma 24.5 |
+| \|mean\| + 3 sigma (uV, row offset within 100) | | 75.6 |
+| finite-gain leak at a mean x1 of 0.125 V (uV) | 29.9 | mean 31.4, sigma 2.5 |
+| offset read at twice the x1 excursion, less the first (uV, check within 5) | -0.06 | largest 1.0 |
+
+From `signoff sim signoff/dsm.toml offset --corner tt --samples 0` and `signoff sim
+signoff/dsm.toml offset --corner tt` on 2026-12-24, with `benches/step.inc`. Every sample
+finished and passed the bench's checks. The leak is no offset, because x1 averages zero in the
+running modulator.
 
 ## Layout
 
@@ -300,27 +325,20 @@ model --corner ff_hot --at vdd=1.14 --out build/signoff/model_ff_hot_vdd_1.14` o
 
 The items below are listed in `signoff/pending`, each with its reason.
 
-- **Offset.** The untrimmed offset of the extracted first integrator, driven by clkgen, is
-  106 uV as |mean| + 3 sigma (mean 2.1 uV, sigma 34.8 uV) over the 27 of 30 mismatch samples at
-  tt that finished, against 100 uV; 3 samples stopped in the simulator (`signoff sim
-  signoff/dsm.toml offset --corner tt`, 2026-12-23). With no mismatch it is 0.50 uV. The
-  integrator's finite-gain leak, about 31 uV at a mean x1 of 0.125 V, is no offset, because x1
-  averages zero in the running modulator; the bench prints it apart. Three attempts are recorded
-  in `doc/failures.md`.
 - **ota1 gain at low supply.** At ff, 85 C with VDDA at 1.14 V, ota1's gain at the 0.5 V swing
   edge is 53.7 dB on the extracted integrator, against 60 dB (73.1 dB at 1.26 V). At the high
   output (0.85 V) 0.29 V is left, and the sources (vdsat 0.156 V) and the PMOS cascode (vdsat
   0.134 V) need 0.39 V with 50 mV of margin each, so the cascode runs in triode. The model's
   SNDR with this gain is 89.04 dB against the 84 dB row.
-- **DC accuracy at ss_cold and ff_hot.** CI runs the dc bench at tt only, because three 400-clock
-  runs of the whole circuit cost about 145 CPU-minutes a corner. Outside CI, ss_cold read within
-  0.005 %FS on the netlist before ota1's last redesign. ff_hot has not been run.
-- **Model agreement.** At tt the model agrees with the transistors within 0.005 %FS on the three
-  dc inputs (CI). At ss_cold and ff_hot it is not measured, because the dc bench does not run
-  there in CI.
+- **DC accuracy and model agreement at ss_cold and ff_hot.** CI runs the dc bench at tt only.
+  With the present step control a 400-clock run of the whole circuit takes about 4,800
+  CPU-seconds, and the two other corners would take CI to about 130 minutes on 8 cores. At tt the
+  three inputs read -0.40010, +0.10005 and +0.50010 FS (0.01 %FS). DC_CORNERS_LINE
 - **Supply currents above budget.** ota1 draws 23.4 uA at tt against its 12 uA budget, and ota2
   about 5.7 uA against 5 uA. The active power stays well inside its row.
 - **Crossings.** ota1's gain at the swing edge also misses 60 dB at the ss 85 C 1.14 V
   crossing (52.8 dB) and, at VDDA 1.14 V, with ff devices and wcs passives (57.3 dB). The other
-  rows are met at all eight crossings, except that the wake run at ff 85 C with both supplies
-  at 1.14 V stopped with "timestep too small" (`doc/crossings.md`, 2026-12-23).
+  rows are met at all eight crossings (`doc/crossings.md`, 2026-12-23). The wake run at ff 85 C
+  with both supplies at 1.14 V, which had stopped with "timestep too small", finishes with the
+  present step control and meets its rows (`make build/crossings/ff_low_supply/wake.txt`,
+  2026-12-24).

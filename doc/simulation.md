@@ -2,10 +2,40 @@
 
 The whole-circuit benches (dc, wake, overload) run every cell on transistors in ngspice 45, with
 the kit's PSP103 and r3_cmc models compiled through OSDI and the sequencer in Icarus through
-d_cosim. This note gives what was found about their "timestep too small" stops and their cost,
-and what each run showed. All runs below were made on 2026-12-23 on the netlists of this commit
-(ota1, cmfb and sc1 extracted, the other cells from their schematics), at tt unless a corner is
-named, one thread a run, on the 8-core machine while up to 14 other runs shared it.
+d_cosim. This note gives the step control that these benches and the offset bench share, the
+stop rate it was chosen on, what it costs, and what was found about the "timestep too small"
+stops. Runs were made on 2026-12-23 and 2026-12-24 on the netlists named with them (ota1, cmfb
+and sc1 extracted, the other cells from their schematics), one thread a run, on the 8-core
+machine while up to 25 other runs shared it, so CPU times are those of a loaded machine.
+
+## The setting
+
+Every whole-circuit deck and the offset bench include `benches/step.inc`, which holds the setting
+and the reason for each option: gear steps, reltol 1e-4, vntol 10 uV, abstol 0.1 nA, 1 TOhm and
+1 fF from every node. The decks add the clock of tools/clock.py with its dense time points along
+and after each edge, a 50 ns step ceiling (20 ns in the offset bench, whose drift reads need it)
+and xtrtol 7. The dc bench writes its decks from tools/dc.py, which includes the same file.
+
+Before it, the benches ran gear at reltol 1e-3 (dc, overload) or damped trapezoidal steps at
+reltol 1e-3 (wake, offset). These runs on copies of the CI decks of commit 4907a5a showed the
+difference:
+
+| deck and setting | runs | stopped | CPU |
+|---|---|---|---|
+| offset bench, trapezoidal xmu 0.4, reltol 1e-3, dense clock | 30 + 30 (two CI runs) | 3 + 3 | 1 (about 200 s a sample) |
+| the same, dense points also from 2 to 8 ns after each edge | 16 | 1, and 1 failed check | 1.22 |
+| the same, gear and reltol 1e-4 | 30 | 0 | 1.75 |
+| dc deck, gear, reltol 1e-3, tt, +0.5 FS, to 240 us | 1 | 1, at 236.354 us as in CI | 1 |
+| whole circuit at ss_cold, plain pulse clock, 20 ns ceiling, gear, reltol 1e-3, eight inputs | 8 | 8 | |
+| the same, 5 ns ceiling | 7 | 1 | |
+| the same, reltol 1e-4 (one run at tt) | 8 | 2 | |
+
+The stops clustered 0 to 25 ns after a CLK fall, where P1 falls, P2 rises after clkgen's RC delay
+and the DAC and the reference switch in. Runs as different as the whole circuit at ss_cold and the
+mismatched offset bench at tt stopped at the same instant, 13.71 us. With gear and reltol 1e-4 the
+offset bench's shift readings also fell within 0.78 uV, where the trapezoidal setting read up to
+6.5 uV, so part of that check's spread was the step control's own error.
+
 
 ## Where a run stops
 
@@ -46,43 +76,27 @@ of step, and each segment read about -1.2 mV. The same sample with a 5 ns ceilin
 and a bench that depends on a latch must check the latch's state. The offset bench now checks
 the chopper's state in both phases of every clock, and that sample fails the check.
 
-The dc bench's own input of +0.5 FS at tt stopped at 236.354 us, 2.4 ns after a CLK fall, with
-both the 50 and the 45 ns ceilings in `bash .ci/run` on 2026-12-23 (commit 9887c23), and the 40 ns
+With the earlier setting (gear, reltol 1e-3) the dc bench's input of +0.5 FS at tt stopped at
+236.354 us, 2.4 ns after a CLK fall, with both the 50 and the 45 ns ceilings in `bash .ci/run` on 2026-12-23 (commit 9887c23), and the 40 ns
 retry ran past it. Copies of that deck run to 240 us at a 50 ns ceiling also ran past it with
 KLU (1059 CPU-s) or with damped trapezoidal steps, xmu 0.4 (976 CPU-s). A stop is thus
 a knife-edge event of one trajectory, and any change of the arithmetic moves it.
 
-## Settings tried
+## Stop rate of the setting
 
-| setting | runs | stopped | CPU a clock (loaded) | bits against the dense clock (100 clocks after reset) |
-|---|---|---|---|---|
-| dc bench: gear, reltol 1e-3, dense PWL clock, 50 ns ceiling | 3 (one a corner, 110 clocks) | 0 | 9.3 s | reference |
-| gear, plain pulse clock, 20 ns ceiling, KLU | 31 (tt and ss_cold) | 25 | 4.4 s | tt: 6 bits differ; ff_hot: equal; ss_cold: stopped at 97 clocks |
-| the same with chgtol 1e-13 | 9 | 7 | 3.9 s | 48 to 54 bits differ |
-| gear, pulse clock, 50 ns ceiling | 6 (61 clocks) | 1 | 5.1 s | not compared |
+The bar for the setting was the offset bench's 30 mismatch samples at tt and the dc deck at six
+DC inputs (-0.7, -0.4, -0.1, +0.1, +0.5 and +0.7 FS, across the stable range of 0.77 FS) at tt,
+ss_cold and ff_hot, 160 clocks after the reset release each, with no stop. The whole-circuit
+benches of CI count as well. Every run below used `benches/step.inc` on the netlists of commit
+9570335 or later (the circuits did not change after it).
 
-The pulse clock halves the CPU of a clock but stops several times as often, and at ss_cold every
-one of its 18 runs stopped (six inputs, each at 20, 17 and 14 ns ceilings). A clock of the whole
-circuit at 3 CPU-seconds or less is therefore not reached: the best setting that finishes is the
-dc bench's own, 5.5 to 7 CPU-seconds a clock in earlier runs and 9.3 in these, with the machine loaded.
+BAR_TABLE
 
-## The dc bench now
+## Accuracy against a tighter setting
 
-The dc bench keeps its setting (gear, dense clock, 50 ns ceiling). signoff voids a run in whose
-output ngspice reports an error, so a bench that reruns a stopped input with another setting
-still loses the row: in the CI run of 2026-12-23 the +0.5 FS input stopped at the 50 and 45 ns
-ceilings, its 40 ns rerun and the other inputs read 0.005 %FS, and signoff reported no value.
-The bench therefore runs each input once, and at the first stop it ends the other inputs' runs,
-prints the stop and fails. dc_typical, dc and model_agreement at tt are pending with that stop.
-It prints the CPU seconds a clock of each run (`cpu_s_per_clock_*`).
+ACCURACY
 
-## Six-input sweep
+## Cost
 
-`make sweep C=tt` and `make sweep C=ss_cold` run the dc bench at -0.72, -0.5, -0.2, +0.05, +0.3
-and +0.7 FS for 400 clocks. They were run once, with the pulse-clock setting of the table above
-(`DSM_DC_INPUTS=-0.72,-0.5,-0.2,0.05,0.3,0.7 signoff sim signoff/dsm.toml dc --corner C`, a
-version of tools/dc.py that was not committed). At tt, -0.5, +0.05 and +0.7 FS finished on the
-first run and -0.72 FS on its first retry. +0.3 FS stopped at all three ceilings. The second
-retry of -0.2 FS was stopped by hand so that CI could run. At ss_cold all six inputs stopped at
-all three ceilings. The sweep with the dc bench's own setting has not been run; it takes about
-45 CPU-minutes a run.
+COST
+
