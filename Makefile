@@ -110,7 +110,7 @@ flow:
 
 # one input and 160 clocks (a quick look; the dc row itself wants 400 clocks at three inputs)
 run: all
-	DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
+	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
 
 # the whole circuit at six DC inputs across the stable range, 160 clocks each, at one corner: the
 # step control's stop-rate bar (doc/simulation.md; outside CI, about 30 CPU-minutes a run, six

@@ -64,11 +64,12 @@ class DcTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 dc.read_wrdata(Path(d) / "missing.txt", ["clk"])
 
-    def test_corner_outside_ci_stops(self):
-        with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": "ss_cold"}, clear=True):
-            with self.assertRaises(SystemExit) as stop:
-                dc.run([0.1], 400, 1)
-        self.assertIn("not run at corner 'ss_cold'", str(stop.exception))
+    def test_runs_only_when_asked(self):
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": corner}, clear=True):
+                with self.assertRaises(SystemExit) as stop:
+                    dc.run([0.1], 400, 1)
+            self.assertIn(f"not run at corner '{corner}'", str(stop.exception))
 
     def test_incomplete_environment_stops(self):
         for corner in ("tt", "ss_cold", "ff_hot"):

@@ -20,8 +20,9 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 `make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
 signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
 With benches/step.inc a run takes about 80 CPU-minutes (about 4,800 CPU-seconds at tt), and
-ss_cold and ff_hot would take CI over its 100 minutes on 8 cores, so the bench runs at tt alone
-unless DSM_DC_ALL_CORNERS=1 is set (make sweep sets it).
+signoff reaches the bench only after the offset bench's 30 samples, about 40 minutes into CI, so
+even the tt runs would take CI past 100 minutes on 8 cores. The bench therefore runs only where
+DSM_DC_ALL_CORNERS=1 is set (make run, make sweep, and signoff sim outside CI).
 --model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
 """
 import argparse
@@ -259,14 +260,12 @@ def run_input(u, top, header, netlist, clocks, minutes, vddd, cancel):
     return result, ""
 
 
-CI_CORNERS = ("tt",)
-
-
 def run(inputs, clocks, minutes):
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CI_CORNERS and os.environ.get("DSM_DC_ALL_CORNERS") != "1":
+    if os.environ.get("DSM_DC_ALL_CORNERS") != "1":
         raise SystemExit(f"dc: not run at corner {corner!r} in CI: three 400-clock runs of the whole circuit "
-                         f"cost about 4 CPU-hours a corner, beyond CI's budget (DSM_DC_ALL_CORNERS=1 runs it)")
+                         f"take about 80 minutes each and would start about 40 minutes into CI, beyond its "
+                         f"100 (DSM_DC_ALL_CORNERS=1 runs it)")
     top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")
