@@ -88,8 +88,8 @@ are in the README.
      - The whole-circuit dc bench may take 48 minutes a corner.
      - serious
      - Three inputs as single-thread runs side by side; time step free between edges.
-     - ``dc`` at tt in CI (``benches/step.inc``); ss_cold and ff_hot cost about 4 CPU-hours each
-       and would take CI past 100 minutes, so they run outside CI. Open for those two corners.
+     - ``dc`` outside CI at every corner: with ``benches/step.inc`` a corner costs about 4
+       CPU-hours, and signoff reaches the bench about 40 minutes into CI. Open.
    * - R1
      - OTA cascodes leave the PMOS sources short of headroom at ff 85 C 1.14 V; gain at the
        swing edge 55 and 45 dB (ota1), 50 and 42 dB (ota2).

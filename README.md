@@ -20,7 +20,7 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 The whole modulator converts on transistors: every leaf cell, the two integrator levels and the
 top level simulate together in ngspice with the sequencer beside them in Icarus (d_cosim), and
-the dc bench reads the bitstream mean within 0.01 %FS of the input at tt in CI. Every
+the dc bench reads the bitstream mean within 0.01 %FS of the input at tt, outside CI. Every
 whole-circuit bench and the offset bench share one step control (`benches/step.inc`, gear at
 reltol 1e-4), chosen on its measured stop rate (`doc/simulation.md`). The first integrator (ota1,
 cmfb, sc1) and the bias are drawn by script (`layout/int1.py`, `layout/bias.py`) and pass DRC and
@@ -32,8 +32,9 @@ row at all three. The sequencer has its overload detector, a self-checking bench
 and a routed flow. The datasheet is `doc/datasheet.md`.
 
 Open, each with its reason and best figure in `signoff/pending`: ota1's gain at the swing edge at
-ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and dc and the model's agreement at ss_cold
-and ff_hot, which CI does not run because they would take it past 100 minutes on 8 cores.
+ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and the dc bench's rows (dc_typical, dc and
+model_agreement), which CI does not run: signoff reaches the dc bench about 40 minutes into CI,
+after the offset bench's 30 samples, and its 400-clock runs then take about 80 minutes each.
 
 Results of CI (`bash .ci/run` on a clean clone, 2026-12-23, commit b5641bf); "schematic" in a status means that
 some cell of that bench was simulated from its schematic, and the first integrator's rows use
@@ -76,9 +77,12 @@ its extracted cells:
 
 <!-- end of the generated results table -->
 
-dc and model_agreement are judged at every corner, so their table cells stay empty: at tt the
-dc bench of this run read @@DC_TT@@; at ss_cold and ff_hot it does not run in CI. That CI run
-took @@CI_WALL@@ of wall time on 8 cores and @@CI_CPU@@ CPU-minutes.
+dc_typical, dc and model_agreement are not run in CI (`signoff/pending`). Outside CI the dc
+bench's three 400-clock runs at tt finished with no stop and read -0.40010, +0.10005 and +0.50010
+FS (`DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=-0.4,0.1,0.5 signoff sim signoff/dsm.toml dc --corner
+tt`, 2026-12-24; signoff's 115-minute bench time-out ended the command in its model part on the
+loaded machine, so the figures were read from the three waves with tools/dc.py's own functions).
+That CI run took @@CI_WALL@@ of wall time on 8 cores and @@CI_CPU@@ CPU-minutes.
 
 The wake bench's active power excludes the co-simulated sequencer, which draws nothing in
 ngspice; the flow's power estimate of the sequencer is 0.88 uW (`signoff sim signoff/dsm.toml

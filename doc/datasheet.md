@@ -330,10 +330,12 @@ The items below are listed in `signoff/pending`, each with its reason.
   output (0.85 V) 0.29 V is left, and the sources (vdsat 0.156 V) and the PMOS cascode (vdsat
   0.134 V) need 0.39 V with 50 mV of margin each, so the cascode runs in triode. The model's
   SNDR with this gain is 89.04 dB against the 84 dB row.
-- **DC accuracy and model agreement at ss_cold and ff_hot.** CI runs the dc bench at tt only.
-  With the present step control a 400-clock run of the whole circuit takes about 4,800
-  CPU-seconds, and the two other corners would take CI to about 130 minutes on 8 cores. At tt the
-  three inputs read -0.40010, +0.10005 and +0.50010 FS (0.01 %FS). DC_CORNERS_LINE
+- **DC accuracy and model agreement.** CI does not run the dc bench. With the present step
+  control a 400-clock run of the whole circuit takes about 4,800 CPU-seconds, and signoff reaches
+  the bench only after the offset bench's 30 samples, so CI would take about 125 minutes. Outside
+  CI the three inputs at tt finished with no stop and read -0.40010, +0.10005 and +0.50010 FS
+  (0.01 %FS; transistors, 2026-12-24). The model agreement and the other two corners have no
+  figure on the present netlists.
 - **Supply currents above budget.** ota1 draws 23.4 uA at tt against its 12 uA budget, and ota2
   about 5.7 uA against 5 uA. The active power stays well inside its row.
 - **Crossings.** ota1's gain at the swing edge also misses 60 dB at the ss 85 C 1.14 V
