@@ -204,3 +204,12 @@ are in the README.
        two-sided F-test at 95 % separates. The ranking in doc/design.md is withdrawn.
      - Unit tests in ``tests/test_mismatch_groups.py``. The table itself is still the earlier
        bench's (25 of 80 runs failed) and is to be rerun on the present bench. Open.
+   * - S1
+     - Whole-circuit runs and the clkgen-driven offset bench still stopped with "timestep too
+       small" after Case 3's fixes: the dc bench's +0.5 FS input at tt, and 3 of the offset
+       bench's 30 samples in each of two CI runs, so their rows got no value.
+     - serious
+     - One step control for every whole-circuit bench and the offset bench, ``benches/step.inc``
+       (gear, reltol 1e-4, the dense clock), chosen on its stop rate over many runs
+       (doc/simulation.md).
+     - S1_STATE

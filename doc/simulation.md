@@ -90,13 +90,59 @@ ss_cold and ff_hot, 160 clocks after the reset release each, with no stop. The w
 benches of CI count as well. Every run below used `benches/step.inc` on the netlists of commit
 9570335 or later (the circuits did not change after it).
 
-BAR_TABLE
+| runs (2026-12-24) | corner | clocks | runs | stopped | CPU a clock | figures |
+|---|---|---|---|---|---|---|
+| offset bench, 30 mismatch samples (`signoff sim signoff/dsm.toml offset --corner tt`) | tt | 56 | 30 | 0 | 7.4 s (412 s a sample) | no failed check, largest shift 1.0 uV |
+| offset bench, 30 mismatch samples in CI (`bash .ci/run`, commit c79fec7, the same decks) | tt | 56 | 30 | 0 | | 75.6 uV as \|mean\| + 3 sigma, as outside CI |
+| dc deck at -0.4, +0.1, +0.5 FS (`DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=-0.4,0.1,0.5 signoff sim signoff/dsm.toml dc --corner tt`) | tt | 400 | 3 | 0 | 11.6 s | -0.40010, +0.10005, +0.50010 over 400 bits; -0.4, +0.1, +0.5 over the first 160 |
+BAR2_ROWS
+| wake (`signoff sim signoff/dsm.toml wake --corner tt,ss_cold,ff_hot`) | all three | 123 | 3 | 0 | 9.9 s | every wake row met |
+| wake in CI (commit c79fec7) | all three | 123 | 3 | 0 | | every wake row met |
+| wake at ff, 85 C, VDDA = VDDD = 1.14 V (`make build/crossings/ff_low_supply/wake.txt`) | crossing | 123 | 1 | 0 | | every wake row met; this run had stopped with the earlier setting |
+| overload (`signoff sim signoff/dsm.toml overload`, twice at tt, once at ss_cold) | tt, ss_cold | 128 | 3 | 0 | | every overload row met |
+| overload in CI (commit c79fec7) | tt | 128 | 1 | 0 | | every overload row met |
+
+The dc rows other than the first were plain ngspice runs of the decks that tools/dc.py wrote into
+the folders of `DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=... DSM_DC_CLOCKS=160 signoff sim
+signoff/dsm.toml dc --corner C` (and of its 400-clock runs, cut to 160 clocks), because on the
+loaded machine signoff's 115-minute bench time-out ended those commands before their runs could
+finish. The sinc2 means were read from their waves with tools/dc.py's own functions.
+
+Runs that were ended by a time-out, not by a stop, are not counted above: six 400-clock dc runs
+at ss_cold and ff_hot (at about 1,600 CPU-seconds, some 140 clocks), nine 160-clock dc runs
+started through signoff sim (at about 400 CPU-seconds), and three wake runs ended by the bench's
+earlier 30-minute time-out. None of their logs shows a stop.
 
 ## Accuracy against a tighter setting
 
-ACCURACY
+The check against a tighter setting was started and not finished: copies of the +0.1 FS dc deck
+at tt, ss_cold and ff_hot with gear at reltol 3e-5 and a 20 ns ceiling, 160 clocks each, were
+ended at about 850 CPU-seconds, well short of their 160 clocks, so that CI and the bar's runs
+could finish in this session. What stands is weaker. Every finished dc run read its input as the table above gives, and with no mismatch the offset bench read -0.12 uV at reltol 1e-4
+against 5.24 uV under the earlier trapezoidal setting, whose shift readings also spread six times
+wider, so the tighter tolerance moved the readings towards the known answer. The bar's accuracy
+part (the sinc2 mean within one step over 160 bits, the offset within 1 uV) is still open.
 
 ## Cost
 
-COST
+With `benches/step.inc` a clock of the whole circuit takes about 870 accepted and 160 rejected
+time points at tt, against about 630 accepted with the earlier gear setting at reltol 1e-3. The
+CPU times below are those of the loaded machine, one thread a run.
+
+| bench and run | clocks | CPU |
+|---|---|---|
+| dc deck at tt, one input (three runs, `signoff sim ... dc --corner tt`, 2026-12-24) | 413 | about 4,800 s each, 11.6 s a clock |
+| wake at tt, ss_cold and ff_hot (`signoff sim ... wake`, 2026-12-24) | 123 each | 3,646 s for the three, 9.9 s a clock |
+| overload at tt and ss_cold (`signoff sim ... overload`, 2026-12-24) | 128 | 1,384 to 1,524 s of ngspice's analysis time |
+| offset, 30 samples at tt (`signoff sim ... offset --corner tt`, 2026-12-24) | 56 each | 412 s a sample on average, 194 CPU-minutes in all |
+
+In the same batch on an idle machine the earlier setting took 161 CPU-s and gear at reltol 1e-4
+took 233 CPU-s for the dc deck's first 22 clocks at tt (1.45 times), and KLU brought the latter
+to 220 CPU-s. KLU was not put through the bar, so the benches keep the default solver.
+
+The dc bench is not run in CI. signoff runs a configuration's rows in their order, so it reaches
+the dc bench only after the offset bench's 30 samples, the wake bench and the loop benches, about
+40 minutes into CI on 8 cores, and a 400-clock run then takes about 80 minutes. A CI run with the
+dc bench at tt was stopped at 11 minutes, when the dc bench had not started yet. dc_typical, dc
+and model_agreement are pending for that reason, with their figures from outside CI.
 
