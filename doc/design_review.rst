@@ -212,4 +212,8 @@ are in the README.
      - One step control for every whole-circuit bench and the offset bench, ``benches/step.inc``
        (gear, reltol 1e-4, the dense clock), chosen on its stop rate over many runs
        (doc/simulation.md).
-     - S1_STATE
+     - doc/simulation.md, 2026-12-24: the offset bench's 30 samples (outside CI and again in CI),
+       the dc deck at six inputs from -0.7 to +0.7 FS at tt, ss_cold and ff_hot (18 runs of 160
+       clocks or more), wake at three corners and at the ff 85 C 1.14 V crossing, and overload
+       at tt and ss_cold, with no stop. The accuracy check against a tighter setting was not
+       finished. Open.
