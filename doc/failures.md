@@ -279,3 +279,21 @@ with gear steps at reltol 1e-4 (plain ngspice runs of copies of the deck, tt, 20
 bench now takes benches/step.inc and the shift limit is back at 5 uV. Over its 30 samples at tt
 every run finished and the largest shift reading was 1.0 uV (`signoff sim signoff/dsm.toml
 offset --corner tt`, 2026-12-24, int1 extracted).
+
+## Whole-circuit runs still stopped at reltol 1e-3
+
+With gear or damped trapezoidal steps at reltol 1e-3 and the dense clock, the dc bench's +0.5 FS
+input at tt stopped at 236.354 us, and 3 of the offset bench's 30 samples stopped in each of two
+CI runs. The cause is the retry from the failed Newton iterate of the kit's OSDI models
+(doc/simulation.md), on which a step that grows across clkgen's RC-delayed P2 edge can run away.
+Every whole-circuit bench and the offset bench now include `benches/step.inc` (gear, reltol
+1e-4). The 30 offset samples and 18 dc runs at six inputs and three corners then finished with
+no stop (2026-12-24).
+
+## The dc bench no longer fits in CI
+
+The tighter step control costs about 1.5 times as much a clock, so a 400-clock dc run takes
+about 80 minutes. signoff reaches the dc bench only after the offset bench's 30 samples, about
+40 minutes into CI, so CI with the dc bench would take about 125 minutes against its 100. The
+bench now runs only outside CI, and dc_typical, dc and model_agreement are pending. No fix yet:
+a clock about twice as cheap would be needed.
