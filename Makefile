@@ -20,7 +20,7 @@ C ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all run sweep test unit lint loop bench signoff clean gds plots crossings crossings-doc flow groups
-all: build/seq.vvp build/clock.inc build/clock_drift.inc gds
+all: build/seq.vvp build/clock.inc gds
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build
@@ -89,14 +89,10 @@ build/signoff/wake_tt/spec/table.md: | build/seq.vvp build/clock.inc gds
 build/signoff/int1_loop_tt/spec/table.md: | gds
 	signoff sim signoff/int1.toml int1_loop --corner tt --out build/signoff/int1_loop_tt
 
-# the clock of the wake and overload benches (edge points) and of the offset bench (drift points)
+# the wake bench's clock
 build/clock.inc: tools/clock.py
 	@mkdir -p build
 	$(PYTHON) tools/clock.py 250e-6 $@
-
-build/clock_drift.inc: tools/clock.py
-	@mkdir -p build
-	$(PYTHON) tools/clock.py 250e-6 $@ --drift
 
 lint:
 	verilator --lint-only -Wall rtl/seq.sv
@@ -114,14 +110,14 @@ flow:
 
 # one input and 160 clocks (a quick look; the dc row itself wants 400 clocks at three inputs)
 run: all
-	DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
+	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(U) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner tt
 
 # the whole circuit at six DC inputs across the stable range, 160 clocks each, at one corner: the
 # step control's stop-rate bar (doc/simulation.md; outside CI, about 30 CPU-minutes a run, six
 # runs side by side)
 SWEEP_INPUTS := -0.7,-0.4,-0.1,0.1,0.5,0.7
 sweep: all
-	DSM_DC_EXTREME_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
+	DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=$(SWEEP_INPUTS) DSM_DC_CLOCKS=160 signoff sim signoff/dsm.toml dc --corner $(C) --out build/sweep_$(C)
 
 # the offset's sigma by device group (doc/design.md), outside CI: 8 all-mismatch samples, then
 # 8 samples for each of the nine groups, about 3 CPU-minutes a run, three runs at a time.

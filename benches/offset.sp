@@ -57,9 +57,9 @@ vinn_s inn_s vcm pwl(0 0 {trel+2*tseg-ts} 0 {trel+2*tseg-ts+2n} {-uin/2})
 rinn inn_s inn 1k
 
 * CLK through 50 Ohm, 512 kHz, 2 ns edges, first rise at 1 us = trel (P1 while high, P2 while
-* low): build/clock_drift.inc, the whole-circuit benches' clock with the drift set of time points
-* along and after each edge (tools/clock.py): this bench reads drifts of a few uV
-.include build/clock_drift.inc
+* low): build/clock.inc, the whole-circuit benches' clock with dense time points along and after
+* each edge (tools/clock.py)
+.include build/clock.inc
 rclk clk_s clk 50
 
 * run: high while a segment's 11 clocks run, rising and falling 3 ns after a CLK rise, as a flop
@@ -175,9 +175,8 @@ xcp_db db 0 cparasitic c=3f
 xcp_sel_p sel_p 0 cparasitic c=2f
 xcp_sel_n sel_n 0 cparasitic c=2f
 
-* step control (benches/step.inc: gear, reltol 1e-4) with the drift set of clock points, a 20 ns
-* ceiling and xtrtol 7 (the bench has no XSPICE device, so this is ngspice's trtol default). A
-* retried step once landed the chopper flop's slave latch in its other state with
+* step control (benches/step.inc: gear, reltol 1e-4) with the dense clock, a 20 ns ceiling and
+* xtrtol 7. A retried step once landed the chopper flop's slave latch in its other state with
 * every input of the latch at rest (doc/simulation.md), so the deck checks the chopper's state in
 * every phase.
 .include benches/step.inc

@@ -19,13 +19,13 @@ vpd_s pd_s 0 pwl(0 0 1u {vddd} 2u {vddd} 2.002u 0)
 * back to a valid input at 95.75 us, 23 ns after the CLK fall of clock 48, eleven bits into that run
 .param t_step=95.75u u_step_fs=0.5
 
-* step control (benches/step.inc) with the edge set of clock points, a 50 ns ceiling and xtrtol 20
+* step control (benches/step.inc) with the dense clock and a 50 ns ceiling
 .include benches/step.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=20
+set xtrtol=7
 save v(CLK) v(OUT) v(INT_RST) v(READY) v(INP) v(INN) v(inp_s) v(inn_s) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * The last CLK fall of build/clock.inc is at 250.02 us, and the run stops just after it. A second
 * trip at rise 58 leaves READY low until rise 62, and the 64 bits after it need x2 up to that fall.

@@ -10,13 +10,7 @@
 * rshunt 1 TOhm: holds the nodes that float in power-down and between switch phases
 * cshunt 1 fF: no node is left without capacitance at a latch's decision
 *
-* Each deck adds the clock's time points along and after each edge (tools/clock.py), a step
-* ceiling on its tran line and the truncation-error tolerance xtrtol in its control section:
-* - dc, wake, overload: the edge set of points (5 along each edge, 4 after it), 50 ns, xtrtol 20.
-*   Their figures are bits, times and currents; this costs about 0.6 times the drift set with
-*   xtrtol 7 a clock. A tolerance of 50 with the edge set stopped the offset bench's first sample.
-* - offset: the drift set (21 along each edge, 29 after it), 20 ns, xtrtol 7. Its figures are
-*   drifts of a few uV, and the edge set with a tolerance of 20 moved its first sample by 1.1 uV from a
-*   run at reltol 3e-5 and 10 ns, against 0.6 uV with the drift set.
-* doc/simulation.md has the runs behind both.
+* Each deck adds the clock's dense time points (build/clock.inc, or a copy by tools/clock.py),
+* a step ceiling on its tran line (50 ns; 20 ns in the offset bench) and xtrtol 7 in its control
+* section, as every earlier whole-circuit run had.
 .options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12 cshunt=1e-15

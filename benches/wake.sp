@@ -26,12 +26,12 @@ vpd_s pd_s 0 pwl(0 0 60u 0 60.002u {vddd} 104.51u {vddd} 104.512u 0
 .include circuits/dsm_core.spice
 .include benches/macro_tb.inc
 
-* step control (benches/step.inc) with the edge set of clock points, a 50 ns ceiling and xtrtol 20
+* step control (benches/step.inc) with the dense clock and a 50 ns ceiling
 .include benches/step.inc
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=20
+set xtrtol=7
 save v(PD) v(READY) v(BIAS_EN) v(CLK) i(vdda_s) i(vddd_s) @n.xdut.xbias.xm_ib1.nsg13_lv_pmos[ids]
 tran 20n 240u 0 50n uic
 let ib_ua = -1e6 * @n.xdut.xbias.xm_ib1.nsg13_lv_pmos[ids]

@@ -44,9 +44,7 @@ class ClockTest(unittest.TestCase):
         pts = clock.points(6e-6, dense_rise=False)
         t = np.array([p[0] for p in pts])
         v = np.array([p[1] for p in pts])
-        self.assertLess(len(pts), len(self.t) * 0.8)
-        self.assertLess(len(clock.points(6e-6, dense_rise=False, drift=True)),
-                        len(clock.points(6e-6, drift=True)) * 0.6)
+        self.assertLess(len(pts), len(self.t) * 0.6)
         grid = np.arange(0, 6e-6, 0.05e-9)
         self.assertLess(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid, self.t, self.v))), 1e-9)
 
@@ -58,34 +56,6 @@ class ClockTest(unittest.TestCase):
             self.assertEqual(clock.main(["soon", str(out)]), 2)
             self.assertEqual(clock.main(["-1", str(out)]), 2)
             self.assertEqual(clock.main([]), 2)
-
-    def test_edge_and_drift_sets_same_waveform(self):
-        # the two sets of points differ in density only: the same pulse to within rounding
-        drift = clock.points(6e-6, drift=True)
-        t = np.array([p[0] for p in drift])
-        v = np.array([p[1] for p in drift])
-        grid = np.arange(0, 6e-6, 0.05e-9)
-        self.assertLess(np.max(np.abs(np.interp(grid, t, v) - np.interp(grid, self.t, self.v))), 1e-9)
-
-    def test_point_counts_of_the_two_sets(self):
-        # per edge: edge set 5 along + 4 after; drift set 21 along + 4 + 25 after. Five clocks
-        # (rises at 1, 2.95, 4.91 us and so on up to 6 us: 3 rises, 3 falls) plus the start point.
-        edges = 2 * 3
-        self.assertEqual(len(clock.points(6e-6)), 1 + edges * 9)
-        self.assertEqual(len(clock.points(6e-6, drift=True)), 1 + edges * 50)
-        # the edge set's points after an edge end 2 ns after it: none from 8 to 32 ns
-        rise = clock.FIRST_RISE
-        late = self.t[(self.t > rise + 4e-9) & (self.t < rise + 40e-9)]
-        self.assertEqual(late.size, 0)
-
-    def test_cli_drift_flag(self):
-        with tempfile.TemporaryDirectory() as d:
-            e, r = Path(d) / "e.inc", Path(d) / "r.inc"
-            self.assertEqual(clock.main(["6e-6", str(e)]), 0)
-            self.assertEqual(clock.main(["6e-6", str(r), "--drift"]), 0)
-            self.assertGreater(len(r.read_text().splitlines()), len(e.read_text().splitlines()) * 4)
-            self.assertEqual(clock.main(["6e-6"]), 2)
-            self.assertEqual(clock.main(["soon", str(e)]), 2)
 
 
 if __name__ == "__main__":

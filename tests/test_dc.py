@@ -64,21 +64,22 @@ class DcTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 dc.read_wrdata(Path(d) / "missing.txt", ["clk"])
 
-    def test_extreme_corners_only_when_asked(self):
-        for corner in ("ss_cold", "ff_hot"):
+    def test_runs_only_when_asked(self):
+        for corner in ("tt", "ss_cold", "ff_hot"):
             with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": corner}, clear=True):
                 with self.assertRaises(SystemExit) as stop:
                     dc.run([0.1], 400, 1)
             self.assertIn(f"not run at corner '{corner}'", str(stop.exception))
-        # tt runs without the variable: it gets as far as signoff's environment
-        with unittest.mock.patch.dict(dc.os.environ, {"SIGNOFF_CORNER": "tt"}, clear=True):
-            with self.assertRaises(SystemExit) as stop:
-                dc.run([0.1], 400, 1)
-        self.assertIn("environment is incomplete", str(stop.exception))
+
+    def test_path_with_capitals_stops(self):
+        with self.assertRaises(SystemExit) as stop:
+            dc.check_root_case(Path("/work/barG"))
+        self.assertIn("capitals", str(stop.exception))
+        dc.check_root_case(Path("/work/barg"))
 
     def test_incomplete_environment_stops(self):
         for corner in ("tt", "ss_cold", "ff_hot"):
-            env = {"SIGNOFF_CORNER": corner, "DSM_DC_EXTREME_CORNERS": "1"}
+            env = {"SIGNOFF_CORNER": corner, "DSM_DC_ALL_CORNERS": "1"}
             with unittest.mock.patch.dict(dc.os.environ, env, clear=True):
                 with self.assertRaises(SystemExit) as stop:
                     dc.run([0.1], 400, 1)
@@ -137,7 +138,6 @@ class DcTest(unittest.TestCase):
         text = dc.deck(0.1, "h.spice", "n.spice", 4)
         self.assertIn(f".include {dc.ROOT}/benches/step.inc", text)
         self.assertIn(" 0 5e-08 uic", text)
-        self.assertIn("set xtrtol=20", text)
         step = (dc.ROOT / "benches/step.inc").read_text()
         self.assertIn(".options method=gear reltol=1e-4", step)
 

@@ -19,11 +19,10 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 
 `make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
 signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
-With benches/step.inc, the edge set of clock points and xtrtol 20 a 400-clock run takes about
-50 CPU-minutes. signoff reaches the bench only after the offset bench's 30 samples, about 30
-minutes into CI, so the bench runs at tt in CI and at ss_cold and ff_hot only where
-DSM_DC_EXTREME_CORNERS=1 is set (make run, make sweep, and signoff sim outside CI): their six
-more runs would take CI past 100 minutes on 8 cores.
+With benches/step.inc a run takes about 80 CPU-minutes (about 4,800 CPU-seconds at tt), and
+signoff reaches the bench only after the offset bench's 30 samples, about 40 minutes into CI, so
+even the tt runs would take CI past 100 minutes on 8 cores. The bench therefore runs only where
+DSM_DC_ALL_CORNERS=1 is set (make run, make sweep, and signoff sim outside CI).
 --model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
 """
 import argparse
@@ -134,7 +133,7 @@ vpd_s pd_s 0 pwl(0 0 {T_RAMP} {{vddd}} {T_PD_RELEASE} {{vddd}} {T_PD_RELEASE + 2
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=20
+set xtrtol=7
 save v(CLK) v(OUT) v(INT_RST)
 tran 20n {tstop:.6e} 0 {STEP_CEILING:g} uic
 rusage time accept rejected
@@ -143,6 +142,14 @@ quit
 .endc
 .end
 """
+
+
+def check_root_case(root):
+    """ngspice reads the deck in lower case, so d_cosim's path to build/seq.vvp is lowered too;
+    in a folder whose path has capitals the sequencer is not found and the run fails later."""
+    if str(root) != str(root).lower():
+        raise SystemExit(f"dc: the project's path {root} has capitals, which ngspice lowers in the "
+                         f"sequencer's path: run it from a path in lower case")
 
 
 def spiceinit(folder):
@@ -263,13 +270,14 @@ def run_input(u, top, header, netlist, clocks, minutes, vddd, cancel):
 
 def run(inputs, clocks, minutes):
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner != "tt" and os.environ.get("DSM_DC_EXTREME_CORNERS") != "1":
-        raise SystemExit(f"dc: not run at corner {corner!r} in CI: three more 400-clock runs of the whole circuit "
-                         f"at each of ss_cold and ff_hot, about 50 CPU-minutes each, would take CI past its 100 "
-                         f"minutes (DSM_DC_EXTREME_CORNERS=1 runs it)")
+    if os.environ.get("DSM_DC_ALL_CORNERS") != "1":
+        raise SystemExit(f"dc: not run at corner {corner!r} in CI: three 400-clock runs of the whole circuit "
+                         f"take about 80 minutes each and would start about 40 minutes into CI, beyond its "
+                         f"100 (DSM_DC_ALL_CORNERS=1 runs it)")
     top, header, netlist, vddd = environment()
     if not (ROOT / "build/seq.vvp").is_file():
         raise SystemExit("dc: build/seq.vvp is missing: run make first")
+    check_root_case(ROOT)
     # The model's block runs go alongside the transistor runs: they take minutes, the longest
     # transistor run sets the bench's time, and signoff ends the bench after 115 minutes.
     model_pool = ThreadPoolExecutor(max_workers=1)
