@@ -297,3 +297,11 @@ about 80 minutes. signoff reaches the dc bench only after the offset bench's 30 
 40 minutes into CI, so CI with the dc bench would take about 125 minutes against its 100. The
 bench now runs only outside CI, and dc_typical, dc and model_agreement are pending. No fix yet:
 a clock about twice as cheap would be needed.
+
+A cheaper clock was tried (2026-12-24): 5 points along each edge and 4 in the 2 ns after it,
+where there were 50 an edge, with xtrtol 20, at about 0.6 times the CPU a clock
+(doc/simulation.md). In its bar, the dc run at ss_cold and +0.1 FS stopped with "timestep too
+small" at 39.1038 us, 13.6 ns after a CLK fall, so it was withdrawn. On the offset bench's first mismatch
+sample the same points with a tolerance of 50 stopped at 37.15 us, and with 20 read 1.14 uV away from a run at reltol 3e-5
+and a 10 ns ceiling, against 0.60 uV with the landed setting. No fix yet: the bench stays out of
+CI.

@@ -12,9 +12,12 @@ machine while up to 25 other runs shared it, so CPU times are those of a loaded 
 
 Every whole-circuit deck and the offset bench include `benches/step.inc`, which holds the setting
 and the reason for each option: gear steps, reltol 1e-4, vntol 10 uV, abstol 0.1 nA, 1 TOhm and
-1 fF from every node. The decks add the clock of tools/clock.py with its dense time points along
-and after each edge, a 50 ns step ceiling (20 ns in the offset bench, whose drift reads need it)
-and xtrtol 7. The dc bench writes its decks from tools/dc.py, which includes the same file.
+1 fF from every node. The decks add the clock of tools/clock.py with extra time points along and
+after each edge, a step ceiling and a truncation-error tolerance. Every bench takes the same
+points (21 along each 2 ns edge and 29 after it), xtrtol 7, and a 50 ns ceiling (20 ns in the
+offset bench, whose drift reads need it). The dc bench writes its decks from tools/dc.py, which
+includes the same file. A cheaper set of clock points with a looser tolerance stopped a dc run
+(section "A cheaper clock" below).
 
 Before it, the benches ran gear at reltol 1e-3 (dc, overload) or damped trapezoidal steps at
 reltol 1e-3 (wake, offset). These runs on copies of the CI decks of commit 4907a5a showed the
@@ -145,9 +148,66 @@ In the same batch on an idle machine the earlier setting took 161 CPU-s and gear
 took 233 CPU-s for the dc deck's first 22 clocks at tt (1.45 times), and KLU brought the latter
 to 220 CPU-s. KLU was not put through the bar, so the benches keep the default solver.
 
-The dc bench is not run in CI. signoff runs a configuration's rows in their order, so it reaches
-the dc bench only after the offset bench's 30 samples, the wake bench and the loop benches, about
-40 minutes into CI on 8 cores, and a 400-clock run then takes about 80 minutes. A CI run with the
-dc bench at tt was stopped at 11 minutes, when the dc bench had not started yet. dc_typical, dc
-and model_agreement are pending for that reason, with their figures from outside CI.
+With that setting the dc bench could not run in CI. signoff runs a configuration's rows in their
+order, so it reaches the dc bench only after the offset bench's 30 samples, the wake bench and
+the loop benches, about 40 minutes into CI on 8 cores, and a 400-clock run then took about 80
+minutes. A CI run with the dc bench at tt was stopped at 11 minutes, when the dc bench had not
+started yet.
+
+## A cheaper clock, tried and withdrawn
+
+Where a clock's time points go (dc deck at tt, +0.1 FS, gear, reltol 1e-4, the dense clock,
+xtrtol 7; its wave holds every accepted point): of about 880 accepted points a clock, about 390
+fall within 35 ns after each CLK edge (117 in the edge's 2 ns, 103 from 2 to 10 ns, 171 from 10 to
+35 ns) and about 60 in the rest of each half period. Every PWL corner of the clock is a
+breakpoint, after which ngspice restarts the step short and at first order, and the clock had 50
+of them an edge: 21 along the 2 ns edge and 29 after it, one a nanosecond from 8 to 32 ns.
+
+Copies of that deck that change one thing each, run to 64.97 us (33 clock periods; the reset is
+released at 6.862 us, so 20 bits), one thread each, with four to eight other runs on the 8 cores
+(2026-12-24). xtrtol sets the truncation-error tolerance of the whole circuit here: with XSPICE
+devices in the deck, ngspice puts it in place of trtol ("Override trtol to 7 for xspice 'A'
+devices").
+
+| copy | CPU | accepted | rejected | the 20 bits |
+|---|---|---|---|---|
+| A: as landed | 404 s (1) | 28,164 | 5,055 | 10011100101101010110 |
+| B: A with KLU | 398 s (0.99) | 28,164 | 5,054 | the same |
+| C: A with xtrtol 20 | 324 s (0.80) | 23,974 | 3,372 | the same |
+| D: A without the points from 8 to 32 ns after each edge | 365 s (0.90) | 22,225 | 5,514 | the same |
+| E: A with 5 points along each edge, 0.5 ns apart | 390 s (0.97) | 24,415 | 5,739 | the same |
+| F: E with xtrtol 20 | 294 s (0.73) | 19,839 | 3,920 | the same |
+| H: A with 11 points along each edge and xtrtol 20 | 313 s (0.78) | 21,326 | 3,569 | the same |
+| I: D with xtrtol 20 | 279 s (0.69) | 17,835 | 3,696 | the same |
+| G: D and E with xtrtol 20 | 248 s (0.61) | 13,683 | 4,166 | the same |
+| K: G with xtrtol 50 | 187 s (0.46) | 9,895 | 2,712 | the same |
+
+The same changes on the offset bench's first mismatch sample (the deck of the CI run of commit
+c79fec7, with the clock and the tolerance changed; the bench has no XSPICE device, so the
+tolerance is trtol there), against a tighter run of the same deck at reltol 3e-5 and a 10 ns
+ceiling with the dense clock:
+
+| offset sample 1 | CPU | vos_uv | from the tighter run |
+|---|---|---|---|
+| reltol 3e-5, 10 ns ceiling, dense clock, trtol 7 | 564 s | -9.444 | |
+| as landed (dense clock, trtol 7; CI, commit c79fec7) | | -10.04 | 0.60 uV |
+| G's clock and trtol 20 | 232 s | -10.588 | 1.14 uV |
+| G's clock and trtol 50 | | stopped at 37.15 us, "timestep too small" | |
+
+G was then put to the bar, on commit 5c09bb3: its clock points (5 along each edge, 4 in the 2 ns
+after it) and xtrtol 20 in the dc, wake and overload decks, the offset bench on the landed
+setting. `DSM_DC_EXTREME_CORNERS=1 signoff sim
+signoff/dsm.toml dc` ran the three inputs of the specification for 400 clocks at ss_cold and
+ff_hot and -0.7, -0.1 and +0.7 FS for 160 clocks at all three corners, 15 runs side by side. The
+run at ss_cold and +0.1 FS stopped with "timestep too small" at 39.1038 us, 13.6 ns after a CLK
+fall, where the stops of the earlier settings clustered; the others were ended then, short of
+their clocks. One stop fails the bar, so G was withdrawn (commit 642a8a8) and every bench keeps
+the landed setting: the dense clock (21 points along each edge, 29 after it) and xtrtol 7. K was not put
+to the bar after its stop above, and KLU's 1 % was not worth a change of solver.
+
+The dc bench therefore stays out of CI (dc_typical, dc and model_agreement in
+`signoff/pending`). A CI run's rows before the dc bench take about 300 CPU-minutes, so signoff
+reaches it about 37 minutes in on 8 cores, and a 400-clock run then takes 70 to 90 minutes on one
+core; the tt runs alone would take CI to about 110 to 125 minutes, past the 100 that CI is
+allowed and near or past its hard 120.
 
