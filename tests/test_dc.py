@@ -71,6 +71,16 @@ class DcTest(unittest.TestCase):
                     dc.run([0.1], 400, 1)
             self.assertIn(f"not run at corner '{corner}'", str(stop.exception))
 
+    def test_model_only_from_the_environment(self):
+        called = []
+        with unittest.mock.patch.object(dc, "run_model_only", lambda inputs, clocks: called.append((inputs, clocks))), \
+                unittest.mock.patch.object(dc, "run", lambda *a: called.append("transistors")):
+            with unittest.mock.patch.dict(dc.os.environ, {"DSM_DC_MODEL_ONLY": "1"}, clear=True):
+                dc.main([])
+            with unittest.mock.patch.dict(dc.os.environ, {}, clear=True):
+                dc.main([])
+        self.assertEqual(called, [([-0.4, 0.1, 0.5], 400), "transistors"])
+
     def test_path_with_capitals_stops(self):
         with self.assertRaises(SystemExit) as stop:
             dc.check_root_case(Path("/work/barG"))

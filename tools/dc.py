@@ -23,7 +23,8 @@ With benches/step.inc a run takes about 80 CPU-minutes (about 4,800 CPU-seconds 
 signoff reaches the bench only after the offset bench's 30 samples, about 40 minutes into CI, so
 even the tt runs would take CI past 100 minutes on 8 cores. The bench therefore runs only where
 DSM_DC_ALL_CORNERS=1 is set (make run, make sweep, and signoff sim outside CI).
---model-only runs the model part alone (a few CPU-minutes) and prints its means without a comparison.
+--model-only (or DSM_DC_MODEL_ONLY=1 under signoff sim) runs the model part alone (a few
+CPU-minutes) and prints its means without a comparison.
 """
 import argparse
 import os
@@ -328,7 +329,8 @@ def main(argv=None):
     ap.add_argument("--inputs", default=os.environ.get("DSM_DC_INPUTS", ",".join(str(u) for u in INPUTS)))
     ap.add_argument("--clocks", type=int, default=int(os.environ.get("DSM_DC_CLOCKS") or 400))
     ap.add_argument("--minutes", type=float, default=110)
-    ap.add_argument("--model-only", action="store_true", help="the model part alone, at any corner")
+    ap.add_argument("--model-only", action="store_true", default=os.environ.get("DSM_DC_MODEL_ONLY") == "1",
+                    help="the model part alone, at any corner (also DSM_DC_MODEL_ONLY=1, for signoff sim)")
     args = ap.parse_args(argv)
     try:
         inputs = [float(x) for x in args.inputs.split(",")]
