@@ -215,5 +215,19 @@ are in the README.
      - doc/simulation.md, 2026-12-24: the offset bench's 30 samples (outside CI and again in CI),
        the dc deck at six inputs from -0.7 to +0.7 FS at tt, ss_cold and ff_hot (18 runs of 160
        clocks or more), wake at three corners and at the ff 85 C 1.14 V crossing, and overload
-       at tt and ss_cold, with no stop. The accuracy check against a tighter setting was not
-       finished. Open.
+       at tt and ss_cold, with no stop. Against runs at reltol 3e-5 and a 20 ns ceiling, the
+       +0.1 FS sinc2 mean over 160 bits read the same at all three corners and the offset
+       bench's first sample moved 0.60 uV (bar: one step and 1 uV). Closed, once CI's runs of
+       the landing also finish.
+   * - S2
+     - The dc bench does not fit in CI. With S1's setting a 400-clock run of the whole circuit
+       takes 70 to 90 minutes on one core, and signoff reaches the bench about 37 minutes into
+       CI, after the offset bench's 30 samples, so CI would take about 115 to 125 minutes.
+     - serious
+     - A cheaper clock (5 time points along each edge where there were 50, and xtrtol 20, 0.61
+       times the CPU) was tried and withdrawn: in its bar the dc run at ss_cold and +0.1 FS
+       stopped at 39.10 us. dc_typical, dc and model_agreement stay in ``signoff/pending`` and
+       run outside CI with ``signoff sim``.
+     - doc/simulation.md, "A cheaper clock, tried and withdrawn"; the dc bench at ss_cold and
+       ff_hot outside CI (``DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C``,
+       2026-12-24). Open.

@@ -123,13 +123,23 @@ earlier 30-minute time-out. None of their logs shows a stop.
 
 ## Accuracy against a tighter setting
 
-The check against a tighter setting was started and not finished: copies of the +0.1 FS dc deck
-at tt, ss_cold and ff_hot with gear at reltol 3e-5 and a 20 ns ceiling, 160 clocks each, were
-ended at about 850 CPU-seconds, well short of their 160 clocks, so that CI and the bar's runs
-could finish in this session. What stands is weaker. Every finished dc run read its input as the table above gives, and with no mismatch the offset bench read -0.12 uV at reltol 1e-4
-against 5.24 uV under the earlier trapezoidal setting, whose shift readings also spread six times
-wider, so the tighter tolerance moved the readings towards the known answer. The bar's accuracy
-part (the sinc2 mean within one step over 160 bits, the offset within 1 uV) is still open.
+The bar's accuracy part compares the setting with a tighter one at each corner: the sinc2 mean of
+the first 160 bits within one step (2 / sum of the weights, 3.09e-4 FS at 160 bits), and an offset
+sample within 1 uV. The tighter runs are copies of the decks with reltol 3e-5 and the ceiling at
+20 ns (10 ns in the offset bench), the same clock points and xtrtol 7, one thread each
+(2026-12-24). The setting's runs are those of the bar above: the +0.1 FS dc decks of 160 clocks
+at ss_cold and ff_hot, the first 160 bits of the 400-clock +0.1 FS run at tt, and the offset
+bench's first sample in CI (commit c79fec7).
+
+| run | corner | setting | tighter | difference | bits that differ | tighter run's cost |
+|---|---|---|---|---|---|---|
+| dc deck, +0.1 FS, 160 bits | tt | +0.100000 | +0.100000 | 0 | none of 160 | 2,789 CPU-s, 194,577 accepted points |
+| dc deck, +0.1 FS, 160 bits | ss_cold | +0.100000 | +0.100000 | 0 | 6, from bit 151 on | 2,897 CPU-s, 199,113 |
+| dc deck, +0.1 FS, 160 bits | ff_hot | +0.100000 | +0.100000 | 0 | none of 160 | 2,743 CPU-s, 188,986 |
+| offset bench, sample 1 | tt | -10.04 uV | -9.444 uV | 0.60 uV | | 564 CPU-s |
+
+Every reading is within the bar, so its accuracy part is met. The tighter dc runs took about 17
+CPU-seconds (user time) and 1,140 accepted points a clock, 1.3 times the setting's 880 points.
 
 ## Cost
 
