@@ -20,7 +20,8 @@ sequencer is SystemVerilog, co-simulated through d_cosim (Icarus).
 
 The whole modulator converts on transistors: every leaf cell, the two integrator levels and the
 top level simulate together in ngspice with the sequencer beside them in Icarus (d_cosim), and
-the dc bench reads the bitstream mean within 0.01 %FS of the input at tt, outside CI. Every
+the dc bench reads the bitstream mean within 0.01 %FS of the input at tt, ss_cold and ff_hot,
+outside CI. Every
 whole-circuit bench and the offset bench share one step control (`benches/step.inc`, gear at
 reltol 1e-4), chosen on its measured stop rate (`doc/simulation.md`). The first integrator (ota1,
 cmfb, sc1) and the bias are drawn by script (`layout/int1.py`, `layout/bias.py`) and pass DRC and
@@ -33,8 +34,9 @@ and a routed flow. The datasheet is `doc/datasheet.md`.
 
 Open, each with its reason and best figure in `signoff/pending`: ota1's gain at the swing edge at
 ff 85 C with VDDA at 1.14 V (53.7 dB against 60 dB), and the dc bench's rows (dc_typical, dc and
-model_agreement), which CI does not run: signoff reaches the dc bench about 40 minutes into CI,
-after the offset bench's 30 samples, and its 400-clock runs then take about 80 minutes each.
+model_agreement), which CI does not run: signoff reaches the dc bench about 37 minutes into CI,
+after the offset bench's 30 samples, and its 400-clock runs then take 70 to 90 minutes each. A
+clock 0.61 times as costly stopped a run in its bar and was withdrawn (`doc/simulation.md`).
 
 Results of CI (`bash .ci/run` on a clean clone, 2026-12-24, commit c79fec7); "schematic" in a status means that
 some cell of that bench was simulated from its schematic, and the first integrator's rows use
@@ -80,11 +82,17 @@ its extracted cells:
 
 <!-- end of the generated results table -->
 
-dc_typical, dc and model_agreement are not run in CI (`signoff/pending`). Outside CI the dc
-bench's three 400-clock runs at tt finished with no stop and read -0.40010, +0.10005 and +0.50010
-FS (`DSM_DC_ALL_CORNERS=1 DSM_DC_INPUTS=-0.4,0.1,0.5 signoff sim signoff/dsm.toml dc --corner
-tt`, 2026-12-24; signoff's 115-minute bench time-out ended the command in its model part on the
-loaded machine, so the figures were read from the three waves with tools/dc.py's own functions).
+dc_typical, dc and model_agreement are not run in CI (`signoff/pending`). Outside CI, on the
+whole circuit on transistors (ota1, cmfb and sc1 extracted, the other cells from their
+schematics), 400 clocks after reset, no run stopped:
+
+| corner | -0.4 FS | +0.1 FS | +0.5 FS | dc (max 0.5 %FS) | model_agreement (max 0.5 %FS) | run |
+|---|---|---|---|---|---|---|
+| tt | -0.40010 | +0.10005 | +0.50010 | 0.0100 | 0.0100 | `DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner tt`, 2026-12-24: the waves read with tools/dc.py's functions, because signoff's 115-minute time-out ended the command in its model part; the model's means from `DSM_DC_MODEL_ONLY=1 signoff sim ... dc --corner tt` |
+| ss_cold | -0.40005 | +0.10000 | +0.50005 | 0.005 | 0.005 | `DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner ss_cold`, 2026-12-24, commit 642a8a8, as signoff printed it |
+| ff_hot | -0.40010 | +0.10005 | +0.50000 | 0.01 | 0.005 | the same with `--corner ff_hot` |
+
+The model reads -0.40005, +0.10000 and +0.50000 FS at all three corners.
 That CI run took 5193 s (87 minutes) of wall time on 8 cores and 322 CPU-minutes, while 15
 simulations outside it shared the machine at a lower priority.
 
@@ -124,14 +132,17 @@ overload_ready and overload_recovery at tt in CI): woken at 0.95 FS, the detecto
 rise 30 and READY is back at 34. The input returns to 0.5 FS at 95.75 us, eleven equal bits into
 the restarted loop's run, with READY high. That run ends at 19 bits, one short of K, so READY
 stays high. The sinc2 mean of the 77 bits after the return, with the loop's state term from x2
-added back, reads 0.50064 FS at tt and 0.50068 at ss_cold (raw 0.49507 and 0.49638; `signoff sim
-signoff/dsm.toml overload --corner C`, 2026-12-24, ss_cold outside CI).
+added back, reads 0.50064 FS at tt, 0.50068 at ss_cold and 0.50069 at ff_hot (raw 0.49507, 0.49638 and
+0.49507; `signoff sim signoff/dsm.toml overload --corner C`, 2026-12-24, ss_cold and ff_hot
+outside CI, with no second trip and READY back 0 clocks at each).
 
 Whole-circuit runs and their stops are described in `doc/simulation.md`: a retried step starts
 from the failed Newton iterate and the kit's compiled models have no voltage limiting, so a run
 can end in NaN. Every whole-circuit bench and the offset bench now share `benches/step.inc` (gear,
-reltol 1e-4, the dense clock), chosen on its stop rate; doc/simulation.md has the runs of its bar,
-stops included, and what of the bar is still open.
+reltol 1e-4, the dense clock), chosen on its stop rate; doc/simulation.md has the runs of its bar:
+no stop in the offset bench's 30 samples and 18 dc runs at three corners, and at each corner the
++0.1 FS mean over 160 bits equal to a run at reltol 3e-5 and a 20 ns ceiling, the offset sample
+within 0.60 uV of one.
 
 Loop equations (`make loop`, tools/loop.py, model of the equations only): stable DC range 0.77 FS
 with both states inside the 0.5 V swing; longest run of equal bits 11 at that limit, 14 within it;
@@ -139,8 +150,9 @@ largest |x1| 0.44 V and |x2| 0.40 V at DC up to 0.6 FS.
 
 Simulation cost of the whole circuit (415 MOS in the project's cells, ota1, cmfb and sc1 with
 their extracted wiring, and 26 in kit cells), at tt on one thread with `benches/step.inc`: about
-870 accepted and 160 rejected time points a clock, and about 11.6 CPU-seconds a clock on the
-loaded machine (4,800 CPU-seconds for a 400-clock dc run, 2026-12-24).
+880 accepted and 150 rejected time points a clock, and 12 to 13 CPU-seconds a clock (404
+user-seconds for 33 clock periods of the dc deck at tt; 12.7 to 13.4 in the 400-clock runs at
+ss_cold and ff_hot, 2026-12-24), about 5,000 CPU-seconds for a 400-clock dc run.
 
 Cost of CI (`bash .ci/run` on a clean clone, 2026-12-24, commit c79fec7, 8 cores shared with
 outside runs): 5193 s of wall time and 322 CPU-minutes. Each bench's share in run-minutes, from

@@ -101,10 +101,11 @@ benches of CI count as well. Every run below used `benches/step.inc` on the netl
 | dc deck at -0.7, -0.1, +0.7 FS | tt | 160 | 3 of 3 finished | 0 | 12.9 to 13.2 s | -0.70000, -0.10000, +0.70000 |
 | dc deck at -0.7, -0.4, -0.1, +0.1, +0.5, +0.7 FS | ss_cold | 160 | 6 of 6 finished | 0 | 13.4 to 13.8 s | -0.70000, -0.40000, -0.10000, +0.10000, +0.50000, +0.70000 |
 | dc deck at -0.7, -0.4, -0.1, +0.1, +0.5, +0.7 FS | ff_hot | 160 | 6 of 6 finished | 0 | 12.9 to 13.2 s | -0.70062, -0.40000, -0.10000, +0.10000, +0.50000, +0.70062 |
+| dc deck at -0.4, +0.1, +0.5 FS, after the bar (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C`, commit 642a8a8) | ss_cold, ff_hot | 400 | 6 | 0 | 12.7 to 13.4 s | ss_cold -0.40005, +0.10000, +0.50005; ff_hot -0.40010, +0.10005, +0.50000 (as signoff printed them) |
 | wake (`signoff sim signoff/dsm.toml wake --corner tt,ss_cold,ff_hot`) | all three | 123 | 3 | 0 | 9.9 s | every wake row met |
 | wake in CI (commit c79fec7) | all three | 123 | 3 | 0 | | every wake row met |
 | wake at ff, 85 C, VDDA = VDDD = 1.14 V (`make build/crossings/ff_low_supply/wake.txt`) | crossing | 123 | 1 | 0 | | every wake row met; this run had stopped with the earlier setting |
-| overload (`signoff sim signoff/dsm.toml overload`, twice at tt, once at ss_cold) | tt, ss_cold | 128 | 3 | 0 | | every overload row met |
+| overload (`signoff sim signoff/dsm.toml overload`, twice at tt, once at ss_cold, once at ff_hot on commit 642a8a8) | all three | 128 | 4 | 0 | | every overload row met |
 | overload in CI (commit c79fec7) | tt | 128 | 1 | 0 | | every overload row met |
 
 The dc rows other than the first were plain ngspice runs of the decks that tools/dc.py wrote into
