@@ -217,8 +217,8 @@ are in the README.
        clocks or more), wake at three corners and at the ff 85 C 1.14 V crossing, and overload
        at tt and ss_cold, with no stop. Against runs at reltol 3e-5 and a 20 ns ceiling, the
        +0.1 FS sinc2 mean over 160 bits read the same at all three corners and the offset
-       bench's first sample moved 0.60 uV (bar: one step and 1 uV). Closed, once CI's runs of
-       the landing also finish.
+       bench's first sample moved 0.60 uV (bar: one step and 1 uV). CI on commit 1b15828: no
+       run stopped. Closed.
    * - S2
      - The dc bench does not fit in CI. With S1's setting a 400-clock run of the whole circuit
        takes 70 to 90 minutes on one core, and signoff reaches the bench about 37 minutes into
@@ -230,4 +230,5 @@ are in the README.
        run outside CI with ``signoff sim``.
      - doc/simulation.md, "A cheaper clock, tried and withdrawn"; the dc bench at ss_cold and
        ff_hot outside CI (``DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C``,
-       2026-12-24). Open.
+       2026-12-24): dc 0.01, 0.005 and 0.01 %FS and model_agreement 0.01, 0.005 and 0.005 %FS at
+       tt, ss_cold and ff_hot, no stop. Open while the bench is outside CI.

@@ -101,7 +101,7 @@ benches of CI count as well. Every run below used `benches/step.inc` on the netl
 | dc deck at -0.7, -0.1, +0.7 FS | tt | 160 | 3 of 3 finished | 0 | 12.9 to 13.2 s | -0.70000, -0.10000, +0.70000 |
 | dc deck at -0.7, -0.4, -0.1, +0.1, +0.5, +0.7 FS | ss_cold | 160 | 6 of 6 finished | 0 | 13.4 to 13.8 s | -0.70000, -0.40000, -0.10000, +0.10000, +0.50000, +0.70000 |
 | dc deck at -0.7, -0.4, -0.1, +0.1, +0.5, +0.7 FS | ff_hot | 160 | 6 of 6 finished | 0 | 12.9 to 13.2 s | -0.70062, -0.40000, -0.10000, +0.10000, +0.50000, +0.70062 |
-| dc deck at -0.4, +0.1, +0.5 FS, after the bar (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C`, commit 642a8a8) | ss_cold, ff_hot | 400 | 6 | 0 | 12.7 to 13.4 s | ss_cold -0.40005, +0.10000, +0.50005; ff_hot -0.40010, +0.10005, +0.50000 (as signoff printed them) |
+| dc deck at -0.4, +0.1, +0.5 FS, after the bar (`DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C`, commit 642a8a8) | all three | 400 | 9 | 0 | 10.4 to 13.4 s | tt -0.40010, +0.10005, +0.50010; ss_cold -0.40005, +0.10000, +0.50005; ff_hot -0.40010, +0.10005, +0.50000 (as signoff printed them) |
 | wake (`signoff sim signoff/dsm.toml wake --corner tt,ss_cold,ff_hot`) | all three | 123 | 3 | 0 | 9.9 s | every wake row met |
 | wake in CI (commit c79fec7) | all three | 123 | 3 | 0 | | every wake row met |
 | wake at ff, 85 C, VDDA = VDDD = 1.14 V (`make build/crossings/ff_low_supply/wake.txt`) | crossing | 123 | 1 | 0 | | every wake row met; this run had stopped with the earlier setting |
@@ -215,6 +215,8 @@ fall, where the stops of the earlier settings clustered; the others were ended t
 their clocks. One stop fails the bar, so G was withdrawn (commit 642a8a8) and every bench keeps
 the landed setting: the dense clock (21 points along each edge, 29 after it) and xtrtol 7. K was not put
 to the bar after its stop above, and KLU's 1 % was not worth a change of solver.
+
+CI on commit 1b15828 (a clean clone, empty HOME, 2026-12-24) finished with rc 0 in 4890 s and 320 CPU-minutes while the dc bench's tt runs shared the machine, and none of its runs stopped.
 
 The dc bench therefore stays out of CI (dc_typical, dc and model_agreement in
 `signoff/pending`). A CI run's rows before the dc bench take about 300 CPU-minutes, so signoff
