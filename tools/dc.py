@@ -19,9 +19,9 @@ two means, agree_pct_fs. It exits non-zero when a simulation fails or leaves few
 
 `make run` sets DSM_DC_INPUTS to one input and DSM_DC_CLOCKS to fewer clocks for a quick look;
 signoff's dc bench leaves both unset, so the three inputs of the specification run for 400 clocks.
-With benches/step.inc a run takes about 80 CPU-minutes (about 4,800 CPU-seconds at tt), and
-signoff reaches the bench only after the offset bench's 30 samples, about 40 minutes into CI, so
-even the tt runs would take CI past 100 minutes on 8 cores. The bench therefore runs only where
+With benches/step.inc a run takes 70 to 90 CPU-minutes (10.4 to 13.4 CPU-seconds a clock,
+2026-12-24), and signoff reaches the bench only after the offset bench's 30 samples, about 37
+minutes into CI, so even the tt runs would take CI past 100 minutes on 8 cores. The bench therefore runs only where
 DSM_DC_ALL_CORNERS=1 is set (make run, make sweep, and signoff sim outside CI).
 --model-only (or DSM_DC_MODEL_ONLY=1 under signoff sim) runs the model part alone (a few
 CPU-minutes) and prints its means without a comparison.
@@ -147,7 +147,9 @@ quit
 
 def check_root_case(root):
     """ngspice reads the deck in lower case, so d_cosim's path to build/seq.vvp is lowered too;
-    in a folder whose path has capitals the sequencer is not found and the run fails later."""
+    in a folder whose path has capitals the sequencer is not found. This stops the dc bench before
+    its hour-long runs; the wake and overload decks, whose path signoff writes as $ROOT, fail the
+    same way through their missing figures."""
     if str(root) != str(root).lower():
         raise SystemExit(f"dc: the project's path {root} has capitals, which ngspice lowers in the "
                          f"sequencer's path: run it from a path in lower case")

@@ -305,3 +305,11 @@ small" at 39.1038 us, 13.6 ns after a CLK fall, so it was withdrawn. On the offs
 sample the same points with a tolerance of 50 stopped at 37.15 us, and with 20 read 1.14 uV away from a run at reltol 3e-5
 and a 10 ns ceiling, against 0.60 uV with the landed setting. No fix yet: the bench stays out of
 CI.
+
+## The sequencer lost in a worktree with capitals
+
+A batch of dc runs from a worktree at a path with a capital letter ran for about 12 minutes
+without its sequencer: ngspice reads a deck in lower case, d_cosim's path to build/seq.vvp was
+lowered with it, and Icarus found no file ("Unable to open input file"). The runs would have
+failed on the missing reset release. tools/dc.py now stops at once on such a path; the wake and
+overload decks fail on their missing figures. Every run since was made from lower-case paths.
