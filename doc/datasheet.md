@@ -23,7 +23,7 @@ clocks and then raises READY.
 | INP, INN | input | VDDA | differential input around 0.6 V, full scale (FS) 1 V differential peak, 0.1 to 1.1 V a side |
 | VREFP, VREFN, VCM | input | VDDA | references 1.1 V, 0.1 V and 0.6 V, so FS = VREFP - VREFN |
 | CLK | input | VDDD | conversion clock, 512 kHz, 50% duty |
-| PD | input | VDDD | power-down, high = asleep, asynchronous |
+| PD | input | VDDD | power-down, high = asleep, asynchronous. Hold it high until VDDA and VDDD are within range. |
 | OUT | output | VDDD | bitstream, 1 = positive input, valid at CLK rising |
 | READY | output | VDDD | high while OUT is a valid conversion |
 
@@ -102,6 +102,8 @@ The bias settles within 0.3 us, well inside the first clock, so READY comes (2 +
 after the bias is within 2% of its final value, and the least margin seen is 6.6 us (ff_hot, CI run
 of the results table). Because the flops clear asynchronously, a PD pulse of any length restarts
 the count, and READY falls within a gate delay of PD rising. The power-on case works the same way.
+BOK does not watch the supply level, so on a slow supply ramp with PD low READY can rise before VDDA
+and VDDD reach 1.14 V. Hold PD high until both supplies are within range.
 With PD low while the supplies ramp, BOK stays low until the bias has started.
 
 ![Wake bench at tt](wake.png)
