@@ -77,7 +77,7 @@ PLOT_RUNS := build/signoff/model_tt/spec/table.md build/signoff/wake_tt/spec/tab
 	build/signoff/int1_loop_tt/spec/table.md
 plots: gds flow $(PLOT_RUNS)
 	$(PYTHON) tools/plots.py
-	$(PYTHON_EXE) tools/plot_layout.py build/gds/int1_core.gds doc/int1_layout.png 1200
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/int1.gds doc/int1_layout.png 1200
 	$(PYTHON_EXE) tools/plot_layout.py build/seq_flow/results/ihp-sg13g2/seq/base/6_final.gds doc/seq_layout.png 700
 
 build/signoff/model_tt/spec/table.md: | gds

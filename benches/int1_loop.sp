@@ -1,4 +1,4 @@
-int1_loop: first-integrator differential and common-mode loop gain (ota1, cmfb, sc1)
+int1_loop: first-integrator differential and common-mode loop gain (int1 opened at the OTA outputs)
 
 * state of the bench, set by alterparam from the control section
 * tr1 = 1 runs the phase sequence from reset, 0 holds the final state for .op/.ac
@@ -95,11 +95,10 @@ cchbb chbb 0 20p
 xbias vdda 0 en ib1 ib2 bok bias
 xm_ib2_load ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
 
-* first integrator as in circuits/int1.spice, opened at the OTA outputs by the probe
-xota vdda 0 en ib1 vgp vgn x1po x1no cmc vbc cha chab chb chbb ota1
-xcmfb vdda 0 outp outn cmc vcm vbc p1 p1b p2 p2b rst rstb cmfb
-xsc vdda 0 inp inn vrefp vrefn vcm vgp vgn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ dp dpb dn dnb rst rstb sc1
+* first integrator, its OTA outputs split off onto x1po and x1no for the probe
+* tools/int1_loop.py writes int1_open from the netlist's int1 and runs this deck
+xint1 vdda 0 en ib1 inp inn vrefp vrefn vcm outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dp dpb dn dnb rst rstb cha chab chb chbb x1po x1no int1_open
 
 * loop probe (Middlebrook): voltage injection between driver and load, current injection into
 * the load side, on both outputs; DM or CM by the signs of the AC magnitudes
@@ -137,24 +136,27 @@ xm_rf1n_p vcm p2b f1n vdda sg13_lv_pmos w=0.6u l=0.13u
 
 * bench-only DC ties for the .op: across Ci1, the sum nodes, Cs2's plates, and CMC to the output
 * CM less the voltage that Cc held in the transient (closes the CM loop at DC, as the CMFB does).
+* Ci1's plates and CMC are inner nets of int1, which ngspice lets a top-level element reach by
+* their flattened names (xint1.cmc).
 * They are 100 MOhm in the .op, not 1 TOhm: gate and switch leakage beat 1 TOhm and left the
 * outputs at the rail. Their corners stay below 3 kHz, far under the loops' crossovers.
-rtie_p vgn outp {rtie}
-rtie_n vgp outn {rtie}
+rtie_p xint1.vgn outp {rtie}
+rtie_n xint1.vgp outn {rtie}
 rtie_cp outp tie_cm {2 * rtie}
 rtie_cn outn tie_cm {2 * rtie}
-vtie_cmc tie_cm cmc {vcmc}
+vtie_cmc tie_cm xint1.cmc {vcmc}
 rtie_sp sump vcm {rtie}
 rtie_sn sumn vcm {rtie}
 rtie_s2p s2p vcm {rtie}
 rtie_s2n s2n vcm {rtie}
-.nodeset v(outp)=0.6 v(outn)=0.6 v(x1po)={0.6 - vod / 2} v(x1no)={0.6 + vod / 2} v(vgp)=0.6 v(vgn)=0.6 v(cmc)=0.3 v(vbc)=0.3
+.nodeset v(outp)=0.6 v(outn)=0.6 v(x1po)={0.6 - vod / 2} v(x1no)={0.6 + vod / 2} v(xint1.vgp)=0.6 v(xint1.vgn)=0.6
++ v(xint1.cmc)=0.3 v(xint1.vbc)=0.3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(cmc) v(vbc) v(vgp) v(vgn) v(vcm)
+save v(outp) v(outn) v(xint1.cmc) v(xint1.vbc) v(xint1.vgp) v(xint1.vgn) v(vcm)
 
 * figures are worst cases over the four states
 let pm_p2 = 999
@@ -239,8 +241,8 @@ while k < nrun
   let ocm = (v(outp) + v(outn)) / 2 - v(vcm)
   let win = time ge (time[length(time) - 1] - 100n)
   let ocm_tran = mean(ocm * win) / mean(win)
-  let cmc_tran = mean(v(cmc) * win) / mean(win)
-  let cc_tran = mean(((v(outp) + v(outn)) / 2 - v(cmc)) * win) / mean(win)
+  let cmc_tran = mean(v(xint1.cmc) * win) / mean(win)
+  let cc_tran = mean(((v(outp) + v(outn)) / 2 - v(xint1.cmc)) * win) / mean(win)
   let vod_tran = mean((v(outp) - v(outn)) * win) / mean(win)
   let ocm_mv = ocm_tran * 1e3
   let vod_mv = vod_tran * 1e3
@@ -272,12 +274,12 @@ while k < nrun
     echo "check: $state .op output CM misses the transient's by more than 1 mV"
   end
 
-  * saturation of the OTA core at this point; an extracted netlist renames its devices, so a
-  * configuration of drawn cells sets drawn and the check stays with the schematic runs
+  * saturation of the OTA core at this point; an extracted netlist renames its devices, so
+  * tools/int1_loop.py sets drawn for a flat int1 and the check stays with the schematic runs
   if $?drawn = 0
     foreach dev $nmos_core
-      let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
-      let vdss = @n.xota.{$dev}.nsg13_lv_nmos[vdss]
+      let vds = @n.xint1.xota.{$dev}.nsg13_lv_nmos[vds]
+      let vdss = @n.xint1.xota.{$dev}.nsg13_lv_nmos[vdss]
       let marg = vds - vdss
       if marg < sat_worst
         let sat_worst = marg
@@ -289,8 +291,8 @@ while k < nrun
       end
     end
     foreach dev $pmos_core
-      let vds = abs(@n.xota.{$dev}.nsg13_lv_pmos[vds])
-      let vdss = abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss])
+      let vds = abs(@n.xint1.xota.{$dev}.nsg13_lv_pmos[vds])
+      let vdss = abs(@n.xint1.xota.{$dev}.nsg13_lv_pmos[vdss])
       let marg = vds - vdss
       if marg < sat_worst
         let sat_worst = marg
@@ -309,7 +311,7 @@ while k < nrun
   reset
   ac dec 20 1m 1g
   let tv = -(v(x1po) - v(x1no)) / (v(x1pm) - v(x1nm))
-  let aota = (v(x1po) - v(x1no)) / (v(vgp) - v(vgn))
+  let aota = (v(x1po) - v(x1no)) / (v(xint1.vgp) - v(xint1.vgn))
   set pv = "$curplot"
   alterparam avp = 0
   alterparam avn = 0
@@ -432,7 +434,7 @@ while k < nrun
       alterparam avn = -1
       reset
       ac dec 10 1 10
-      let aw = db((v(x1po) - v(x1no)) / (v(vgp) - v(vgn)))
+      let aw = db((v(x1po) - v(x1no)) / (v(xint1.vgp) - v(xint1.vgn)))
       let aw1 = aw[1]
       echo "state $state: OTA output $&vodw V differential, gain $&aw1 dB"
       if aw1 < gain_swing

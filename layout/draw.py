@@ -459,9 +459,17 @@ class MirrorCell(Cell):
         self.axis = axis
         self.order = order or {}
         self.shielded = set(shielded)
+        # a cell drawn inside a level above carries no labels of its own
+        self.labels = True
 
     def image(self, net):
         return self.image_of.get(net, net)
+
+    def side(self, net):
+        """Where a net's track may leave the cell: left for a p net, right for an n net, else both."""
+        if net in self.left:
+            return "left"
+        return "both" if self.image(net) == net else "right"
 
     def build(self, right_margin=1.0):
         b = self.builder
@@ -693,11 +701,18 @@ class MirrorCell(Cell):
             for y in ys:
                 b.via3(x, y)
 
+        # each port's labelled track, which a level above reaches at its end, and the VSS shields
+        self.port_tracks = {}
+        self.shield_tracks = [(channel.y(key), low - 0.3, high + 0.3) for channel in channels.values()
+                              for key, (low, high) in channel.span.items() if shield(key)]
         for port in self.ports:
             for name in "BMA":
                 channel = channels[name]
                 if port in channel.span:
-                    b.label("m3", channel.span[port][0], channel.y(port), port)
+                    low, high = channel.span[port]
+                    self.port_tracks[port] = (channel.y(port), low - 0.3, high + 0.3)
+                    if self.labels:
+                        b.label("m3", low, channel.y(port), port)
                     break
 
         for channel in channels.values():

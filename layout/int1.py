@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
 
-from draw import Cap, MirrorCell, Mos, place_row, place_slots, snap  # noqa: E402
+from draw import TRACK_PITCH, TRACK_W, Builder, Cap, MirrorCell, Mos, place_row, place_slots, snap  # noqa: E402
 
 OUT = os.path.join(os.getcwd(), "build", "gds")
 
@@ -43,7 +43,7 @@ def mirror_columns(left, axis, gap):
     return columns
 
 
-def cmfb(layout):
+def cmfb(layout, labels=True):
     # p side left, n side mirrored on the right, the CMC reset in the middle
     slots = [
         gate("p1_op", "OUTP", "crp_o", "P1", "P1B"),
@@ -78,7 +78,8 @@ def cmfb(layout):
     pairs = [("OUTP", "OUTN"), ("crp_o", "crn_o"), ("crp_c", "crn_c")]
     cell = MirrorCell(layout, "cmfb", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns,
                       pairs, axis)
-    return cell.build().builder.cell
+    cell.labels = labels
+    return cell.build()
 
 
 # sc1's capacitor array, top row first: Cs1 (S for the p side, s for the n side) interleaved in the
@@ -105,7 +106,7 @@ UNIT = {"S": ("tp", "bp"), "s": ("tn", "bn"), "I": ("VGN", "OUTP"), "i": ("VGP",
 COLUMN_NETS = ["OUTP", "bp", "VSS", "VGN", "tp", "VSS", "tn", "VGP", "VSS", "bn", "OUTN"]
 
 
-def sc1(layout):
+def sc1(layout, labels=True):
     # p side left, n side mirrored on the right; tg and rg side by side, so that the virtual
     # ground's tracks pass no other column
     slots = [
@@ -149,10 +150,11 @@ def sc1(layout):
     order = {"M": ["*", "VGN"], "A": ["VDDA", "*", "VGN", "tp", "bp", "OUTP", "VSS"]}
     cell = MirrorCell(layout, "sc1", [n for n, _p in slots], [p for _n, p in slots], caps, ports, columns,
                       pairs, axis, order, shielded=["VGN", "tp"])
-    return cell.build().builder.cell
+    cell.labels = labels
+    return cell.build()
 
 
-def ota1(layout):
+def ota1(layout, labels=True):
     def n(name, d, g, s, w, l, ng=1):
         return Mos(name, "n", d, g, s, w, l, ng)
 
@@ -263,10 +265,100 @@ def ota1(layout):
     }
     cell = MirrorCell(layout, "ota1", bias_n + core_n, bias_p + core_p, caps, ports, columns, pairs, axis,
                       order, shielded=["ga", "INP"])
-    return cell.build().builder.cell
+    cell.labels = labels
+    return cell.build()
 
 
 BUILDERS = {"cmfb": cmfb, "sc1": sc1, "ota1": ota1}
+
+# int1's nets as each cell names its ports (circuits/int1.spice); the rest keep their names
+NETS = {
+    "ota1": {"INP": "vgp", "INN": "vgn", "CMC": "cmc", "VBC": "vbc"},
+    "cmfb": {"CMC": "cmc", "VBC": "vbc"},
+    "sc1": {"VGP": "vgp", "VGN": "vgn"},
+}
+INT1_PORTS = ("VDDA VSS EN IB INP INN VREFP VREFN VCM OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB DP DPB DN DNB "
+              "RST RSTB CHA CHAB CHB CHBB").split()
+
+# Metal4 trunks on the left from the cells outwards, the right side their mirror image. The
+# virtual ground and the output each run between VSS shields, inside the phase lines.
+TRUNKS = ["VSS", "vgn", "VSS", "OUTP", "VSS", "cmc", "vbc", "VCM", "VDDA", "VSS", "P1", "P1B", "P2", "P2B", "RST",
+          "RSTB"]
+IMAGE = {"vgn": "vgp", "OUTP": "OUTN"}
+
+# cmfb at the bottom, ota1 mirrored above it so that its virtual ground and output sides match
+# sc1's, and sc1 on top; the three share one axis at x = 0
+STACK = [("cmfb", False), ("ota1", True), ("sc1", False)]
+STACK_GAP = 5.0
+TRUNK_MARGIN = 2.0
+
+
+def int1(layout):
+    top = Builder(layout, "int1")
+    stubs = {}
+    edge = 0.0
+    y = 0.0
+    placed = []
+    for name, mirror in STACK:
+        cell = BUILDERS[name](layout, labels=False)
+        box = cell.builder.cell.dbbox()
+        if mirror:
+            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(cell.axis), snap(y - box.bottom)))
+        else:
+            trans = pya.DTrans(pya.DVector(snap(-cell.axis), snap(y - box.bottom)))
+        top.cell.insert(pya.DCellInstArray(cell.builder.cell.cell_index(), trans))
+        placed.append((name, cell, trans))
+        outline = trans * box
+        edge = max(edge, -outline.left, outline.right)
+        y = outline.top + STACK_GAP
+
+    # each port track's ends at the level of int1, by side
+    for name, cell, trans in placed:
+        for port, (track_y, low, high) in cell.port_tracks.items():
+            net = NETS[name].get(port, port)
+            ends = []
+            for x, side in ((low, "left"), (high, "right")):
+                if cell.side(port) in (side, "both"):
+                    point = trans * pya.DPoint(x, track_y)
+                    ends.append((point.x, point.y))
+            stubs.setdefault(net, []).extend(ends)
+
+    # The cells' VSS shields run on out to the inner VSS trunk on both sides, because they end
+    # unevenly inside ota1 (bias on one side) and would leave one side of a pair less shielded.
+    x0 = snap(edge + TRUNK_MARGIN)
+    shields = []
+    for _name, cell, trans in placed:
+        for track_y, low, high in cell.shield_tracks:
+            for x in (low, high):
+                point = trans * pya.DPoint(x, track_y)
+                shields.append((point.x, point.y))
+    for ex, ey in shields:
+        x = x0 if ex > 0 else -x0
+        top.rect("m3", ex, ey - TRACK_W / 2, x + (0.3 if ex > 0 else -0.3), ey + TRACK_W / 2)
+        top.via3(x, ey)
+
+    # trunks and the stubs that reach them
+    for k, net in enumerate(TRUNKS):
+        for sign, name in ((-1, net), (1, IMAGE.get(net, net))):
+            x = sign * (x0 + k * TRACK_PITCH)
+            ends = [(ex, ey) for ex, ey in stubs.get(name, []) if (ex < 0) == (sign < 0)]
+            if not ends:
+                raise RuntimeError(f"int1: no track of {name} on the {'left' if sign < 0 else 'right'}")
+            ys = [ey for _ex, ey in ends]
+            if name == "VSS" and k == 0:
+                ys += [ey for ex, ey in shields if (ex < 0) == (sign < 0)]
+            top.vline("m4", x, min(ys) - 0.145, max(ys) + 0.145, TRACK_W)
+            for ex, ey in ends:
+                top.rect("m3", ex, ey - TRACK_W / 2, x + sign * 0.3, ey + TRACK_W / 2)
+                top.via3(x, ey)
+
+    # ports, each labelled once on its first track end
+    for port in INT1_PORTS:
+        if port not in stubs:
+            raise RuntimeError(f"int1: no cell has a track of {port}")
+        ex, ey = stubs[port][0]
+        top.label("m3", ex, ey, port)
+    return top.cell
 
 
 def new_layout():
@@ -288,18 +380,9 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     for name, builder in BUILDERS.items():
         layout = new_layout()
-        write(layout, builder(layout), os.path.join(OUT, f"{name}.gds"))
-
-    # the three side by side, for the picture
+        write(layout, builder(layout).builder.cell, os.path.join(OUT, f"{name}.gds"))
     layout = new_layout()
-    core = layout.create_cell("int1_core")
-    x = 0.0
-    for name, builder in BUILDERS.items():
-        cell = builder(layout)
-        box = cell.dbbox()
-        core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + 10.0
-    write(layout, core, os.path.join(OUT, "int1_core.gds"))
+    write(layout, int1(layout), os.path.join(OUT, "int1.gds"))
 
 
 main()

@@ -61,6 +61,37 @@ class NetlistTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             mp.cmim_sizes(cells)
 
+    def test_flat_int1(self):
+        # Cs1 and Ci1 come from a flat int1, with its wiring and in either case of a net; sc1 is gone
+        cells = {name: words for name, words in self.cells.items() if name != "sc1"}
+        cells.update(mp.subcircuits((ROOT / "tests/cases/int1_open/flat.spice").read_text()))
+        self.assertTrue(mp.flat_int1(cells))
+        self.assertEqual(mp.cmim_sizes(cells), sorted(list(UNITS) + [(7e-6, 7e-6)]))
+        caps = mp.loop_capacitors(cells, UNITS)
+        self.assertAlmostEqual(caps["Cs1"], (127e-15 + 125e-15) / 2)
+        self.assertAlmostEqual(caps["Ci1"], (65.5e-15 + 62.5e-15) / 2)
+
+    def test_hierarchical_int1_keeps_sc1(self):
+        cells = dict(self.cells)
+        cells["int1"] = mp.subcircuits((ROOT / "tests/cases/int1_open/hierarchical.spice").read_text())["int1"]
+        self.assertFalse(mp.flat_int1(cells))
+        caps = mp.loop_capacitors(cells, UNITS)
+        self.assertAlmostEqual(caps["Cs1"], (127e-15 + 125e-15) / 2)
+
+    def test_block_deck_drops_a_level_the_netlist_holds(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            with_int1 = Path(folder) / "with.spice"
+            with_int1.write_text(".subckt INT1 a b\nr1 a b 1k\n.ends\n")
+            without = Path(folder) / "without.spice"
+            without.write_text(".subckt sc1 a b\nr1 a b 1k\n.ends\n")
+            dropped = mp.block_deck("benches/int1_settle.sp", "head.spice", with_int1)
+            kept = mp.block_deck("benches/int1_settle.sp", "head.spice", without)
+        self.assertNotIn(".include circuits/int1.spice", dropped)
+        self.assertIn(".include circuits/int1.spice", kept)
+        self.assertIn(f".include {with_int1}", dropped)
+        self.assertEqual(dropped.count("\n") + 1, kept.count("\n"))
+
     def test_cmim_deck(self):
         deck = mp.cmim_deck("/h.spice", [(6.4e-6, 6.4e-6), (1.6e-6, 1.6e-6)])
         self.assertIn(".include /h.spice", deck)
@@ -104,6 +135,9 @@ class FiguresTest(unittest.TestCase):
         self.assertIn("too small", mp.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-6", 0))
         self.assertIsNotNone(mp.failure("x = 1\n", 1))
         self.assertIsNotNone(mp.failure("Error: no such vector\n", 0))
+        self.assertIsNotNone(mp.failure('Too few parameters for subcircuit type "int1_open"\n', 0))
+        self.assertIsNotNone(mp.failure("Warning: v(x) is not a valid .nodeset line, ignored\n", 0))
+        self.assertIsNone(mp.failure("state p2 a: transient output CM error -0.9 mV\n", 0))
 
 
 class ParametersTest(unittest.TestCase):

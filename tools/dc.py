@@ -120,7 +120,6 @@ def deck(u, header, netlist, clocks):
     return f"""* dc: whole macro at u = {u:+.3f} FS, {clocks} clocks after reset (written by tools/dc.py)
 .include {header}
 .include {netlist}
-.include {ROOT}/circuits/int1.spice
 .include {ROOT}/circuits/int2.spice
 .include {ROOT}/circuits/dsm_core.spice
 .param u_fs={u}

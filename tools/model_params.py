@@ -61,8 +61,8 @@ def spice_number(text):
     return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
-def subcircuits(text):
-    """{name: [element lines]} of a netlist, continuation lines joined, comments dropped."""
+def logical_lines(text):
+    """Lines of a netlist with continuation lines joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -72,8 +72,13 @@ def subcircuits(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: [element lines split into words]} of a netlist."""
     cells, name = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
@@ -104,11 +109,12 @@ def capacitors(elements):
 
 
 def between(caps, unit_values, a, b):
-    """Total capacitance between nets a and b; unit_values maps a cmim (w, l) to farads."""
-    pair = frozenset((a, b))
+    """Total capacitance between nets a and b, in any case; unit_values maps a cmim (w, l) to
+    farads."""
+    pair = frozenset((a.lower(), b.lower()))
     total = 0.0
     for nets, kind, value in caps:
-        if nets == pair:
+        if frozenset(n.lower() for n in nets) == pair:
             total += unit_values[value] if kind == "cmim" else value
     return total
 
@@ -125,9 +131,31 @@ PLATES = {
 }
 
 
+# Cs1 and Ci1 in a flat int1, whose nets from sc1 carry its instance name
+FLAT_INT1 = {
+    "Cs1": ("int1", ("xsc_tp", "xsc_bp"), ("xsc_tn", "xsc_bn")),
+    "Ci1": ("int1", ("vgn", "OUTP"), ("vgp", "OUTN")),
+}
+
+
+def flat_int1(cells):
+    """True when the netlist's int1 is one flat subcircuit rather than ota1, cmfb and sc1 placed."""
+    import int1_loop  # it imports this module
+    int1 = [name for name in cells if name.lower() == "int1"]
+    return bool(int1) and not int1_loop.instances(cells[int1[0]], "sc1")
+
+
+def plates(cells):
+    """PLATES, with Cs1 and Ci1 read from int1 when the netlist's int1 is flat."""
+    if not flat_int1(cells):
+        return PLATES
+    int1 = next(name for name in cells if name.lower() == "int1")
+    return dict(PLATES, **{name: (int1, p, n) for name, (_cell, p, n) in FLAT_INT1.items()})
+
+
 def cmim_sizes(cells):
     sizes = set()
-    for cell, _p, _n in PLATES.values():
+    for cell, _p, _n in plates(cells).values():
         if cell not in cells:
             raise ValueError(f"the netlist has no subcircuit {cell}")
         sizes |= {value for _nets, kind, value in capacitors(cells[cell]) if kind == "cmim"}
@@ -137,7 +165,7 @@ def cmim_sizes(cells):
 def loop_capacitors(cells, unit_values):
     """Each capacitor of PLATES in farads, as the mean of its two sides; both sides must be there."""
     out = {}
-    for name, (cell, side_p, side_n) in PLATES.items():
+    for name, (cell, side_p, side_n) in plates(cells).items():
         caps = capacitors(cells[cell])
         p, n = between(caps, unit_values, *side_p), between(caps, unit_values, *side_n)
         if p <= 0 or n <= 0:
@@ -168,10 +196,21 @@ def spiceinit(folder, extra=()):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def block_deck(path, header, netlist):
-    """A bench deck with the corner's header and netlist included after its title line."""
+def block_deck(path, header, netlist, *more):
+    """A bench deck with the corner's header, netlist and any more files included after its
+    title line. The deck's own include of a level that the netlist already holds (int1 drawn
+    whole) is dropped, as signoff does for plain decks, so that the extracted one is simulated."""
     title, _, body = (ROOT / path).read_text().partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    held = {name.lower() for name in subcircuits(Path(netlist).read_text())}
+    kept = []
+    for line in body.splitlines(keepends=True):
+        words = line.split()
+        if (len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("circuits/")
+                and Path(words[1]).stem.lower() in held):
+            continue
+        kept.append(line)
+    includes = "".join(f".include {name}\n" for name in (header, netlist, *more))
+    return f"{title}\n{includes}{''.join(kept)}"
 
 
 def figures(text):
@@ -185,6 +224,11 @@ def figures(text):
     return out
 
 
+# messages after which ngspice goes on with a deck other than the one written
+BROKEN = re.compile(r"^\s*fatal|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
+                    r"unable to open input file|^\s*too (?:few|many) parameters for subcircuit", re.M | re.I)
+
+
 def failure(text, code):
     """Why a finished ngspice run cannot be used, or None."""
     stopped = re.search(r"timestep too small[^\n]*", text, re.I)
@@ -194,7 +238,7 @@ def failure(text, code):
         return "the run was aborted"
     if code != 0:
         return f"ngspice ended with {code}"
-    if re.search(r"^\s*error", text, re.M | re.I):
+    if re.search(r"^\s*error", text, re.M | re.I) or BROKEN.search(text):
         return "ngspice printed an error"
     return None
 
@@ -317,6 +361,7 @@ def parameters(caps, blocks, temp_c):
 def from_corner(folder, decks=tuple(DECKS)):
     """Run the named block decks at signoff's corner in folder and return (params, terms, caps,
     blocks)."""
+    import int1_loop  # it imports this module
     env = os.environ
     try:
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -332,7 +377,12 @@ def from_corner(folder, decks=tuple(DECKS)):
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
         spiceinit(run)
-        text = cmim_deck(header, sizes) if name == "cmim" else block_deck(path, header, netlist)
+        if name == "cmim":
+            text = cmim_deck(header, sizes)
+        elif name == "int1_loop":
+            text, _form = int1_loop.open_deck(run, header, netlist)
+        else:
+            text = block_deck(path, header, netlist)
         (run / "run.sp").write_text(text)
         jobs.append((name, run))
     logs = run_decks(jobs)

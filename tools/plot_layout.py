@@ -41,6 +41,6 @@ def plot(gds, png, width=1400):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    plot(arguments[0] if arguments else "build/gds/int1_core.gds",
+    plot(arguments[0] if arguments else "build/gds/int1.gds",
          arguments[1] if len(arguments) > 1 else "doc/int1_layout.png",
          int(arguments[2]) if len(arguments) > 2 else 1400)

@@ -325,7 +325,7 @@ def loop_plot(run, out):
     date = run_date(folder / "int1_loop_ac.txt")
     figure = Figure(720, 520, f"int1 differential loop gain, P2 chopper state A, tt: "
                     f"{unity / 1e6:.2f} MHz, PM {margin:.1f} deg",
-                    f"extracted ota1, cmfb, sc1 and bias: signoff sim signoff/int1.toml int1_loop --corner tt, {date}")
+                    f"extracted int1 and bias: signoff sim signoff/int1.toml int1_loop --corner tt, {date}")
     span = (1e-3, 1e9)
     upper = Panel(figure, (80, 40, 690, 250), span, (-60, 160), xlog=True, ylabel="gain (dB)", xticks=False)
     upper.curve(f, gain)

@@ -195,14 +195,17 @@ the CI run of the results table below (commit b5641bf).
 
 The first integrator's loop must settle the charge transfer to 0.05% within 0.9 us. The plot is
 the differential loop gain of the extracted integrator in the transfer phase (P2, chopper state
-A), broken at the OTA outputs by a Middlebrook probe.
+A), broken at the OTA outputs by a Middlebrook probe. The extraction of int1 is flat, so the bench
+(`tools/int1_loop.py`) first moves the OTA-side ends of the eight output chopper switches from
+OUTP and OUTN onto two new ports (int1_open), and the deck's probe joins them back to the loads.
+The output wiring stays on the load side of the break.
 
 ![int1 loop gain](int1_loop_gain.png)
 
-From the extracted ota1, cmfb, sc1 and bias, run by `signoff sim signoff/int1.toml int1_loop
---corner tt --out build/signoff/int1_loop_tt` on 2026-12-23. The bench printed pm_deg = 87.55
-(crossover 5.61 MHz), pm_p1_deg = 79.78 and pm_cm_deg = 88.49. The deck writes this state's .ac
-data to `int1_loop_ac.txt` in its run folder, and its printed figures are unchanged by that.
+From the extracted int1 and bias, run by `signoff sim signoff/int1.toml int1_loop --corner tt` on
+2026-12-24. The bench printed pm_deg = 87.53 (crossover 4.95 MHz), pm_p1_deg = 80.95 and
+pm_cm_deg = 89.43. The deck writes this state's .ac data to `int1_loop_ac.txt` in its run
+folder.
 
 ## Residual offset
 
@@ -227,27 +230,37 @@ running modulator.
 
 ## Layout
 
-The first integrator (ota1, cmfb, sc1) and the bias are drawn by script from IHP's PCells
-(`layout/int1.py`, `layout/bias.py`, `make gds`). Cs1 is a common-centroid cap_cmim array with
-its two sides interleaved inside the Ci1 units and one ring of dummies. The core is mirrored so
-that coupling onto the two OTA inputs is balanced.
+The first integrator is drawn as one cell, int1, by script from IHP's PCells (`layout/int1.py`,
+`make gds`), and the bias as a cell of its own (`layout/bias.py`). int1 stacks cmfb, ota1 and sc1
+on one axis. ota1 is mirrored, so that its virtual-ground and output sides fall on the same side
+as sc1's. The port tracks of each cell run out to Metal4 trunks at the two sides of int1, p nets
+on the left and n nets on the right, so that the wiring of vgp and vgn, and of OUTP and OUTN, is a
+mirror image. The virtual ground and the output run innermost, each between VSS shields, and the
+phase lines lie outside them. The cells' own VSS shields continue out to the inner VSS trunk on
+both sides, because inside ota1 they end unevenly (the bias sits on one side). Cs1 is a
+common-centroid cap_cmim array with its two sides interleaved inside the Ci1 units and one ring
+of dummies.
+
+In int1's extraction (`signoff extract signoff/int1.toml int1`, 2026-12-24) the wiring adds about
+92 fF to VSS on each virtual ground (317 fF against 225 fF for the three cells extracted apart),
+and the two sides agree within 0.4 fF. The coupling of every phase and chopper line to vgp equals
+its coupling to vgn within 0.03 fF.
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
+| int1 (cmfb, ota1, sc1 placed and wired) | 288.3 | 249.7 | 71985 |
 | ota1 | 237.1 | 69.2 | 16410 |
-| sc1 | 97.3 | 142.0 | 13812 |
+| sc1 | 97.3 | 141.9 | 13812 |
 | cmfb | 35.6 | 28.5 | 1015 |
 | bias | 56.2 | 82.7 | 4651 |
-| int1_core (ota1, cmfb, sc1 placed) | 390.0 | 142.0 | 55361 |
 
-These are the bounding boxes of the cells in build/gds (`make gds`, 2026-12-23). For cmfb, sc1
-and bias they equal the areas that `signoff run signoff/int1.toml` last printed. ota1 was redrawn
-after that run, and the signoff configuration has not been run on it here. Every cell passed DRC
-and LVS in that run.
+These are the bounding boxes of the cells in build/gds (`make gds`, 2026-12-24). They equal the
+areas that `signoff run signoff/int1.toml --only drc,lvs` printed on 2026-12-24, in which every
+cell passed DRC and LVS.
 
 ![Drawn first integrator](int1_layout.png)
 
-The drawn int1_core, from `make plots` (tools/plot_layout.py on build/gds/int1_core.gds).
+The drawn int1, from `make plots` (tools/plot_layout.py on build/gds/int1.gds).
 
 The other blocks (ota2, sc2, ffsum, quant, clkgen) are schematics with estimated wire loads. The
 sequencer, overload detector included, goes through the stock ORFS flow (`make flow`). In the

@@ -313,3 +313,19 @@ without its sequencer: ngspice reads a deck in lower case, d_cosim's path to bui
 lowered with it, and Icarus found no file ("Unable to open input file"). The runs would have
 failed on the missing reset release. tools/dc.py now stops at once on such a path; the wake and
 overload decks fail on their missing figures. Every run since was made from lower-case paths.
+
+## The first integrator's wiring was never drawn
+
+ota1, cmfb and sc1 were drawn and checked as three cells, and every bench joined their
+extractions with the ideal nets of circuits/int1.spice. The virtual ground, the outputs, cmc,
+vbc, the phases and the supplies between them had no layout, so no extracted figure carried
+their capacitance or coupling. int1 is now one drawn cell (layout/int1.py) with its own DRC and
+LVS in signoff/int1.toml, and the benches simulate it whole.
+
+The first wiring left the two virtual grounds 17 fF apart in their capacitance to VSS (292 fF
+against 275 fF), and the outputs likewise. The port tracks of ota1 run out through the cell, and
+the VSS shields beside them end at the bias on one side and at the jumpers on the other. The
+offset bench read 26.4 uV with no mismatch, against -0.12 uV before. The shields now continue out
+to the inner VSS trunk on both sides, and the two sides agree within 0.4 fF. The offset bench
+then read 0.86 uV with no mismatch (`signoff sim signoff/dsm.toml offset --corner tt --samples 0`,
+2026-12-24).
