@@ -329,3 +329,13 @@ offset bench read 26.4 uV with no mismatch, against -0.12 uV before. The shields
 to the inner VSS trunk on both sides, and the two sides agree within 0.4 fF. The offset bench
 then read 0.86 uV with no mismatch (`signoff sim signoff/dsm.toml offset --corner tt --samples 0`,
 2026-12-24).
+
+## ota1's input pair at the edge of saturation at VDDA 1.14 V (open)
+
+The int1_loop deck checks that every core device of ota1 is at least 50 mV above vdsat, but it
+can name the devices only in a schematic run, and the configurations used to skip the check on
+every run. On the schematic at tt with VDDA 1.14 V the input pair sits 0.006 to 0.76 mV above
+vdsat, so the check fails and the deck zeroes its phase margins (`signoff sim
+signoff/dsm.toml int1_loop --corner tt --at vdd=1.14 --schematic`, 2026-12-24). At 1.2 V the
+least margin is 50.3 mV. The extracted runs that gate the rows still leave the check out. No
+fix yet.
