@@ -232,3 +232,8 @@ are in the README.
        ff_hot outside CI (``DSM_DC_ALL_CORNERS=1 signoff sim signoff/dsm.toml dc --corner C``,
        2026-12-24): dc 0.01, 0.005 and 0.01 %FS and model_agreement 0.01, 0.005 and 0.005 %FS at
        tt, ss_cold and ff_hot, no stop. Open while the bench is outside CI.
+   * - D1
+     - int1 had no layout of its own: benches joined three extracted cells by ideal nets.
+     - serious
+     - int1 drawn whole, mirrored, shielded trunks (``layout/int1.py``).
+     - ``signoff/int1.toml`` DRC, LVS, planted fault; rows on the extracted int1. Closed.
