@@ -135,12 +135,7 @@ def open_deck(folder, header, netlist):
 
 def spiceinit(folder, form):
     # An extracted int1 renames its devices, so drawn leaves the saturation check to the schematic.
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    if form == "flat":
-        lines.append("set drawn")
-    lines += [f"osdi {osdi}/{m}.osdi" for m in model_params.OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    model_params.spiceinit(Path(folder), ["set drawn"] if form == "flat" else [], base=model_params.SPICE_BASE)
 
 
 def relayed(text):

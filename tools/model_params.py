@@ -41,8 +41,8 @@ WITHOUT_OFFSET = [name for name in DECKS if name != "offset"]
 
 # int1_loop runs its first state alone (P2, chopper A): the transfer, where gain, bandwidth and
 # swing act on the integrator
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set drawn",
-             "set loop_states=1"]
+SPICE_BASE = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+SPICEINIT = SPICE_BASE + ["set drawn", "set loop_states=1"]
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 PARALLEL = 2
 DECK_MINUTES = 15
@@ -140,9 +140,11 @@ FLAT_INT1 = {
 
 def flat_int1(cells):
     """True when the netlist's int1 is one flat subcircuit rather than ota1, cmfb and sc1 placed."""
-    import int1_loop  # it imports this module
     int1 = [name for name in cells if name.lower() == "int1"]
-    return bool(int1) and not int1_loop.instances(cells[int1[0]], "sc1")
+    if not int1:
+        return False
+    return not any(words[0][0].lower() == "x" and [w for w in words if "=" not in w][-1].lower() == "sc1"
+                   for words in cells[int1[0]])
 
 
 def plates(cells):
@@ -189,9 +191,9 @@ def cmim_deck(header, sizes):
 
 # ---- running decks ----
 
-def spiceinit(folder, extra=()):
+def spiceinit(folder, extra=(), base=SPICEINIT):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = list(SPICEINIT) + list(extra) + [f"osdi {osdi}/{m}.osdi" for m in OSDI]
+    lines = list(base) + list(extra) + [f"osdi {osdi}/{m}.osdi" for m in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
